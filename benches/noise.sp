@@ -1,0 +1,136 @@
+* noise: input-referred noise at 100 MHz
+.include design/integrator.spice
+.include design/biquad.spice
+.include design/nonet.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* code and range pins, 1 kOhm source impedance
+vcode code 0 0
+vrangesel rangesel 0 0
+bd0 d0s 0 v = {vdig} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
+bd1 d1s 0 v = {vdig} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+bd2 d2s 0 v = {vdig} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+bd3 d3s 0 v = {vdig} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+bd4 d4s 0 v = {vdig} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+bd5 d5s 0 v = {vdig} * floor((v(code) + 0.25) / 32)
+brange ranges 0 v = {vdig} * v(rangesel)
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+rrange ranges range 1k
+
+* 100 ohm differential source
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp inp 50
+rsn sn inn 50
+
+* filter and mixer model
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0 nonet
+XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+.control
+set num_threads=1
+alter vrangesel dc = 0
+set target = 100e6
+
+  * binary search for the code that peaks nearest the channel; f0 falls as the code rises
+  set lo = 0
+  set hi = 63
+  set flo = 0
+  set fhi = 0
+  set step = 0
+  set final = 0
+  while $step < 12
+    if $final = 0
+      if $step = 0
+        set code = $lo
+      else
+        if $step = 1
+          set code = $hi
+        else
+          let tmp = floor(($lo + $hi) / 2)
+          set code = "$&tmp"
+        end
+      end
+    end
+    alter vcode dc = $code
+    if $final = 1
+      set step = 99
+    else
+      * peak frequency from the -0.5 dB points
+      ac dec 40 10e6 2e9
+      let g = db(v(outp) - v(outn))
+      meas ac gmax max g
+      let gtop = g - gmax + 0.5
+      meas ac fa when gtop=0 rise=1
+      meas ac fb when gtop=0 fall=LAST
+      let tmp = sqrt(fa * fb)
+      set fpk = "$&tmp"
+      destroy
+      if $step = 0
+        set flo = $fpk
+      end
+      if $step = 1
+        set fhi = $fpk
+      end
+      if $step > 1
+        if $fpk > $target
+          set lo = $code
+          set flo = $fpk
+        else
+          set hi = $code
+          set fhi = $fpk
+        end
+      end
+      let tmp = $step + 1
+      set step = "$&tmp"
+
+      * nearest on a log scale; an end code stands when the channel is out of reach
+      if $step = 2
+        if $flo < $target
+          set code = 0
+          set final = 1
+        end
+        if $fhi > $target
+          set code = 63
+          set final = 1
+        end
+      end
+      if $final = 0
+        if $step > 1
+          if $hi - $lo < 2
+            let dlo = abs(ln($flo / $target))
+            let dhi = abs(ln($target / $fhi))
+            if dlo < dhi
+              set code = $lo
+            else
+              set code = $hi
+            end
+            set final = 1
+          end
+        end
+      end
+    end
+  end
+  alter vcode dc = $code
+
+  * output noise over the gain from the differential source voltage
+  noise v(outp, outn) vsp lin 3 99e6 101e6
+  setplot previous
+  let tmp = onoise_spectrum[1]
+  set onoise = "$&tmp"
+  ac lin 3 99e6 101e6
+  let gain = mag(v(outp) - v(outn))
+  let vn = 1e9 * $onoise / gain[1]
+  echo "vn_100_nv = $&vn"
+  echo "code_100 = $code"
+.endc
+.end

@@ -1,0 +1,25 @@
+* nonet
+.subckt nonet inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd vss
+
+* bias
+XBIAS vbna vbnb vbnc vcm vcas vdd vss bias
+
+* range decode
+XM1 rngb range vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 rngb range vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 rng rngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 rng rngb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input coupling
+XC1 inp xp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 inn xn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XR1 xp vcm vss sky130_fd_pr__res_high_po w=0.35 l=21
+XR2 xn vcm vss sky130_fd_pr__res_high_po w=0.35 l=21
+
+* filter
+XA xp xn v2ap v2an vcm vcas vbna vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad k1=0.4 k2=0.1
+XB v2ap v2an v2bp v2bn vcm vcas vbnb vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad k1=0.22 k2=0.1
+
+* output
+XOUT v2bp v2bn outp outn vbnc vdd vss buffer
+.ends

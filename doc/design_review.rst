@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan and reported only faults they could show. A second set of cases
+came later from a reading of the plan and the specification. The table keeps each finding, the
+fix or the reason for none, and the run or row that covers it. Rows named here are rows of the
+signoff configuration ``signoff/nonet.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 32 21
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - serious
+     - Gain under 3 dB at the 48 and 287 MHz codes at ff_cold, because a follower with its body
+       on vss loses about 2 dB and the bank's switch loss was not budgeted.
+     - The follower sits in its own p-well with the body on its source, 23 mS per side at tt.
+       Bank switches are sized for a node Q of at least 100. Biquad B has its own gain.
+     - Rows gain_48, gain_100, gain_287; buffer bench (row buffer_gain).
+   * - DR2
+     - serious
+     - A CMFB compensated at its own output has 21 to 33 degrees at ss_cold, because the bank's
+       switch terminals load each node with common-mode capacitance.
+     - Not built as planned. The common-mode loop is split: MIMs from each output to the unit's
+       own load gate hold the fast common mode, and the resistor-sensing amplifier only trims DC,
+       with the gate line as its dominant pole.
+     - Rows cmfb_pm and no_oscillation (common-mode kick at every code).
+   * - DR3
+     - serious
+     - In range L the range-H loads stay on, raising the load noise.
+     - The range pin switches both the tails and the load gates of every range-H unit.
+     - Rows noise and idd.
+   * - DR4
+     - serious
+     - At ss_hot the 287 MHz channel falls between codes 0 and 1 with no 1 dB code beyond the
+       peak, and at ff_cold the 48 MHz end has 0.7 dB to spare.
+     - Range-H units are 0.9 times the range-L unit. The search is not built yet; its rule (settle
+       on the peak code and raise a flag) is on the pending list.
+     - Rows range_l_low to range_h_high; model_search (pending).
+   * - DR5
+     - serious
+     - The vcm window left out the source swing of the degenerated pair, and ss_hot is a headroom
+       corner as well as ss_cold.
+     - vcm is 1.15 V from a tail-type Vgs, cascodes sit one I*R above it, and the gm_unit bench
+       prints the smallest saturation margin at every corner.
+     - Rows im3, main; row cell_headroom.
+   * - DR6
+     - serious
+     - The cell's IM3 budget was set past its full-switching input; at two tones of 105 mV each a
+       square-law cell gives about -20 dBc at the filter output.
+     - Cell target restated at its operating point and printed at every corner. The first cut
+       misses it, and the IM3 row is pending.
+     - Rows cell_im3, im3, im3_mismatch.
+   * - DR7
+     - serious
+     - Gm1 and Gm2 had no range-H unit, so Q fell to 3.4 in range L.
+     - Gm1 and Gm2 have their own 0.9x range-H units on the same enable, with their loads on the
+       v2 line.
+     - Rows bw_48, bw_100, bw_287 and rej3 rows in both ranges.
+   * - DR8
+     - moderate
+     - After a supply ramp a set bit stays off behind a weak pull-down and the bank reads as code 0.
+     - Pull-downs are switched with the bit and pull-ups hold an off bit high. The main bench
+       measures 0.9 us after the end of the ramp.
+     - Rows main_typical, main, startup.
+   * - DR9
+     - moderate
+     - Noise at ss_hot had 3% margin with NF 4.
+     - Integrator Gm and node capacitance scaled up. The cell prints its noise factor.
+     - Rows noise and cell_noise_factor.
+   * - C1
+     - serious
+     - The search can settle on a strong channel at three times the wanted one.
+     - Not built yet. The search will run on a tone at the wanted frequency with the LNA muted,
+       which is an operating condition of its interface.
+     - Logic bench (pending).
+   * - C2
+     - serious
+     - No bench uses the extracted integrator, so the extracted rows pass on schematics.
+     - Not built yet. The range and ac benches will include the extracted cell in every position
+       once it is drawn.
+     - Pending: drawn integrator.
+   * - C3
+     - serious
+     - The noise budget counted only biquad A's resonator cells; the full sum is about
+       25 nV/rtHz at typical.
+     - The noise bench simulates every cell of both biquads. The first cut gives the figure in the
+       README; the cell's noise factor is printed for the next budget.
+     - Row noise.
+   * - C4
+     - serious
+     - A node-dominant CMFB has a DC loop gain near 1 and cannot hold the common mode.
+     - Held. The amplifier's output is high impedance and its gate line is the dominant pole; the
+       bank's pull-downs are weak (about 80 kOhm).
+     - Row cmfb_pm.
+   * - C5
+     - serious
+     - Resonator distortion adds in phase, so the plan's cell target gives -35 dBc rather than
+       -39 dBc.
+     - Held. The cell is far from either target in the first cut; Q, the gain split and the cell
+       are to be budgeted again.
+     - Rows cell_im3, im3.
+   * - C6
+     - serious
+     - The search has no defined wait between a code change and the power reading.
+     - Not built yet. The detector model will have a latency and the logic a stated settling time
+       before it accepts a power word; the bank's bit 5 takes about 4 us to turn off.
+     - Logic bench (pending).
