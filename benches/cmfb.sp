@@ -43,9 +43,11 @@ XN2H n2p n2n v3p v3n f3 vbna vcas rng rngb vdd 0 gm_unit k=0.9
 XN2B n2p n2n o2p o2n fo vbnb vcas vdd 0 vdd 0 gm_unit k=0.22
 XN2C n2p n2n o2p o2n fo vbnb vcas rng rngb vdd 0 gm_unit k=0.198
 
-* node 3: closed, with its own cmfb
+* node 3: the units of integrator 2 drive it, integrator 1 loads it
 XB3 v3p v3n d0 d1 d2 d3 d4 d5 vdd 0 cap_bank
-XC3 v3p v3n vcm f3 vbnc vdd 0 cmfb
+XC3 s3p s3n vcm f3 vbnc vdd 0 cmfb
+vi3p s3p v3p dc 0 ac 0
+vi3n s3n v3n dc 0 ac 0
 CW3P v3p 0 70f
 CW3N v3n 0 70f
 
@@ -58,22 +60,39 @@ vfo fo 0 1.0
 .control
 set num_threads=1
 set pm = 180
-foreach sel 0 1
-  alter vrangesel dc = $sel
-  foreach code 0 63
-    alter vcode dc = $code
-    ac dec 50 1e4 2e9
-    let loop = -(v(n2p) + v(n2n)) / (v(s2p) + v(s2n))
-    let mag = db(loop)
-    let phase = 180 / pi * cph(loop)
-    meas ac fc when mag=0 fall=1
-    meas ac pc find phase at=fc
-    let margin = 180 + pc
-    echo "node 2 range $sel code $code: crossover $&fc phase margin $&margin"
-    if margin < $pm
-      set pm = "$&margin"
+foreach node 2 3
+  if $node = 2
+    alter vi2p ac = 1
+    alter vi2n ac = 1
+    alter vi3p ac = 0
+    alter vi3n ac = 0
+  else
+    alter vi2p ac = 0
+    alter vi2n ac = 0
+    alter vi3p ac = 1
+    alter vi3n ac = 1
+  end
+  foreach sel 0 1
+    alter vrangesel dc = $sel
+    foreach code 0 63
+      alter vcode dc = $code
+      ac dec 50 1e4 2e9
+      if $node = 2
+        let loop = -(v(n2p) + v(n2n)) / (v(s2p) + v(s2n))
+      else
+        let loop = -(v(v3p) + v(v3n)) / (v(s3p) + v(s3n))
+      end
+      let mag = db(loop)
+      let phase = 180 / pi * cph(loop)
+      meas ac fc when mag=0 fall=1
+      meas ac pc find phase at=fc
+      let margin = 180 + pc
+      echo "node $node range $sel code $code: crossover $&fc phase margin $&margin"
+      if margin < $pm
+        set pm = "$&margin"
+      end
+      destroy
     end
-    destroy
   end
 end
 echo "pm_deg = $pm"

@@ -42,10 +42,6 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .save v(outp) v(outn)
 
-* Gear integration and a 1 ns step limit: with the trapezoidal rule, or with the step held to
-* 100 ps, the solver stopped with a time step too small while the supply passed 0.4 to 0.9 V.
-.option method=gear rshunt=1e12
-
 .control
 set num_threads=1
 alter vrangesel dc = 0
@@ -135,7 +131,7 @@ set target = 100e6
 
 
   * 20 ns ramp, then 1 us for the bias, bank and CMFB to settle; 10 periods of 100 MHz measured
-  tran 50p 1.12u 1.02u 1n uic
+  tran 100p 1.12u 1.02u 100p uic
   let vout = v(outp) - v(outn)
   linearize vout
   wrdata tones.txt vout

@@ -36,10 +36,6 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .save i(vdd) v(vdd)
 
-* Gear integration: the trapezoidal rule rang on the supply branch during the slow ramp and
-* stopped with a time step too small.
-.option method=gear rshunt=1e12
-
 .control
 set num_threads=1
 set worst = 1

@@ -15,7 +15,4 @@ XM6 s2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * mirror load
 XM3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 vcmfb x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* gate line
-XC1 vdd vcmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 .ends

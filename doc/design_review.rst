@@ -67,7 +67,7 @@ signoff configuration ``signoff/nonet.toml``.
      - moderate
      - After a supply ramp a set bit stays off behind a weak pull-down and the bank reads as code 0.
      - Pull-downs are switched with the bit and pull-ups hold an off bit high. The main bench
-       measures 0.9 us after the end of the ramp.
+       measures 1 us after the end of a 20 ns ramp.
      - Rows main_typical, main, startup.
    * - DR9
      - moderate
@@ -97,7 +97,8 @@ signoff configuration ``signoff/nonet.toml``.
      - serious
      - A node-dominant CMFB has a DC loop gain near 1 and cannot hold the common mode.
      - Held. The amplifier's output is high impedance and its gate line is the dominant pole; the
-       bank's pull-downs are weak (about 80 kOhm).
+       fast common mode is held by MIMs from each output to the unit's load gate, and the bank's
+       pull-downs are weak (about 80 kOhm).
      - Row cmfb_pm.
    * - C5
      - serious

@@ -25,7 +25,7 @@ Only `SIGNOFF PASS` from `signoff` is signed off; the current verdict is `SIGNOF
 | Block | File | What it is |
 |---|---|---|
 | gm_unit | design/gm_unit.spice | lvt NMOS pair, triode quad, split tails, lvt cascodes, lvt PMOS loads, range enable, common-mode feedforward MIMs; `k` scales it |
-| cmfb | design/cmfb.spice | two 40 kOhm res_high_po sense resistors, degenerated lvt pair against vcm, lvt mirror, 1 pF gate-line MIM |
+| cmfb | design/cmfb.spice | two 40 kOhm res_high_po sense resistors, degenerated lvt pair against vcm, lvt mirror |
 | cap_bank | design/cap_bank.spice | six binary bits of 10.7 um MIM units around NMOS switches, switched pull-downs and pull-ups, 2 + 2 fixed units |
 | integrator | design/integrator.spice | range-L unit (k = 1), range-H unit (k = 0.9), one cmfb, one cap_bank |
 | biquad | design/biquad.spice | two integrators, Gm1 and Gm2 with their range-H units |

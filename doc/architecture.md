@@ -31,7 +31,8 @@ Each node has two common-mode paths. A MIM from each output of every unit to tha
 gate (0.38 pF at k = 1) makes the loads a common-mode diode above a few MHz, without a delay through
 the gate line. The resistor-sensing amplifier in `cmfb` (two 40 kOhm res_high_po to a sense node, a
 degenerated lvt pair against vcm, an lvt PMOS mirror) sets the DC level through the gate line, whose
-1 pF MIM and load gates are its dominant pole. The fast path is needed because a unit's output
+load gates and feedforward MIMs are its dominant pole. A separate MIM on the gate line only divided
+down the fast path (see `doc/notes/cmfb-node3-margin.md`). The fast path is needed because a unit's output
 common mode follows its input common mode through the tails' output conductance: without it the
 two integrators of a biquad latch (see `doc/notes/cm-latch.md`).
 
@@ -49,3 +50,5 @@ and weak pull-ups hold an off bit's terminals at vdd. The fixed part is 2 + 2 fl
 
 `buffer` is an NMOS follower per side (400 um, L = 0.25) with its body on its source in its own
 p-well, sinking 1.4 mA per side from vbn_c into the mixer model (1 kOhm across, 0.5 pF per side).
+The p-well's junction to the deep n-well is carried as an estimated 190 fF per side until the buffer
+is drawn (see `doc/notes/pw2dn-diode-transient.md`).
