@@ -21,7 +21,8 @@ cross-connected triode lvt devices: 80 um from each source to a midpoint with th
 near input, and 40 um with the gates on the far input. Each source has its own tail (160 um,
 L = 0.5, 1 mA at tt). An lvt cascode sits on each drain, with its gate on `vcasc`, so that the pair's
 output conductance does not damp the resonator. The loads are lvt PMOS at L = 1 on the node's CMFB
-line. At k = 1 and tt the unit gives 6.2 mS from 2 mA.
+line. At k = 1 and tt the unit gives 6.2 mS from 2 mA (gm_unit bench, in the run named in
+`doc/results.md`).
 
 The range pin switches both the tail gate (to vss) and the load gate (to vdd) of a range-H unit, so
 that an idle unit adds neither current nor load noise.

@@ -13,3 +13,5 @@ vcm from the bias block. To keep the split tails saturated under the cascode, vc
 to 1.15 V (the bias block's poly ratio, 1.35 times a tail-type Vgs). The pair's own loss then fell
 to a few percent of Gm; the PMOS loads (0.28 mS per unit at L = 0.5) are now the main loss, which is
 why Gm2 ended up small (k = 0.04).
+
+Figures are from `signoff sim` runs at tt on 2026-12-19 of a development deck of biquad A alone with ideal bias, which is not kept in the project.

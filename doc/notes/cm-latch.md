@@ -21,3 +21,5 @@ through the gate line, while a differential signal sees the gate as a virtual gr
 integrator's common-mode gain fell below 0.42 at every frequency (tt), and the biquad holds its
 operating point. A first attempt with NMOS common-mode sinks on the sense node did not help because
 the sense node was behind the CMFB attenuator; it was removed.
+
+Figures are from `signoff sim` runs at tt on 2026-12-19 of development decks (a single gm_unit with its outputs held, a single integrator, a biquad with no input), which are not kept in the project.

@@ -15,3 +15,5 @@ The gate-line MIM is gone. The line's own capacitance (load gates and feedforwar
 the worst margin is now 82.6 degrees at ss_cold (node 3, range L, code 63), 75.2 at ff_cold and 89.0
 at ss_hot. The bench now breaks both nodes of biquad A; biquad B's node 2 differs from A's only by
 its smaller Gm1 and the buffer as its load, and is not broken separately.
+
+Figures are from `signoff sim` runs of the cmfb bench on 2026-12-19, before and after the change.

@@ -15,3 +15,5 @@ was raised (k = 0.1) so that it sets more of the damping. ss_hot now gives 1.3 d
 16% bandwidth, and rejection holds at every corner (41.6 dB or more). The gain rows at ss_hot stay
 open; the next budget has to give the loads more headroom at 1.62 V (a lower vcm at hot, a
 smaller source swing) or make the damping independent of them.
+
+The gains and bandwidths are from `signoff sim` runs of the ac bench on 2026-12-19; the output conductances are from a development deck of one unit with its outputs driven, which is not kept in the project.

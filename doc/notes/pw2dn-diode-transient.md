@@ -20,3 +20,5 @@ reverse from the same model by AC (186 fF at tt, 213 fF at ss_cold, 149 fF at ff
 estimate in the same sense as a wire load, and goes when the buffer is drawn and extracted. Both
 benches are back to ngspice's default integration; main limits the step to 100 ps for the
 300 MHz tone and gives 46.2 dB at tt, against 47.3 dB from the ac bench at the same channel.
+
+Figures are from `signoff sim` runs of the start-up and main benches on 2026-12-19 and from an AC run of the diode alone in a development deck, which is not kept in the project.
