@@ -1,5 +1,5 @@
 * bias
-.subckt bias vbn_a vbn_b vbn_c vcm vcasc vdd vss
+.subckt bias vbn_a vbn_b vbn_c vcm vcasc vdd vss rcm1=60 rcm2=20 rcs=21
 
 * beta multiplier core
 XM1 foot1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -24,33 +24,59 @@ XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25
 XM7 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM8 vcas vcas vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm reference
-* vcm is the Vgs of a tail-type diode at the tracking current, scaled by 1.35 with a poly ratio. That Vgs
-* moves only about 40 mV over corners because the current rises where the threshold falls, while a divider
-* from vdd would move by 10% with the supply.
-XM9 vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=34 L=2 nf=7 ad=5.634 as=5.634 pd=41.18 ps=41.18
-XM10 vcm vsense vss vss sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 ad=1.218 as=1.218 pd=9.58 ps=9.58   ; also sinks the cascode line current
-XR2 vcm vsense vss sky130_fd_pr__res_high_po_0p35 l=28.8   ; trims vcm to 1.15 V at tt
-XR3 vsense tap1 vss sky130_fd_pr__res_high_po_0p35 l=16
-XR4 tap1 tap2 vss sky130_fd_pr__res_high_po_0p35 l=16
-XR5 tap2 tap3 vss sky130_fd_pr__res_high_po_0p35 l=16
-XR6 tap3 tap4 vss sky130_fd_pr__res_high_po_0p35 l=16
-XR7 tap4 vss vss sky130_fd_pr__res_high_po_0p35 l=16
+* tail replica
+* A diode over a device of a third its width: n1 settles near the tail's overdrive.
+XM9 g1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM10 g1 g1 n1 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM21 n1 g1 vss vss sky130_fd_pr__nfet_01v8 W=5.33 L=0.5 ad=1.546 as=1.546 pd=11.24 ps=11.24
+
+* pair replica
+* At the pair's current density, standing on a copy of n1: a is the lowest vcm that keeps the
+* tails saturated.
+XM22 a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM24 a a n2 vss sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.15 ad=0.348 as=0.348 pd=3.18 ps=3.18
+XM25 n2 g1 vss vss sky130_fd_pr__nfet_01v8 W=5.33 L=0.5 ad=1.546 as=1.546 pd=11.24 ps=11.24
+
+* load replica
+* A diode under a device of a third its width: c sits one load overdrive below vdd, the highest
+* vcm that keeps the loads saturated.
+XM26 c d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.6 L=1 ad=2.784 as=2.784 pd=20.38 ps=20.38
+XM27 d d c vdd sky130_fd_pr__pfet_01v8_lvt W=28.8 L=1 nf=2 ad=4.176 as=8.352 pd=29.98 ps=59.96
+XM28 d vbn_c vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* vcm divider
+* The tap sits a quarter of the way up from a: at ss_hot the loads' output conductance rises
+* steeply as their margin shrinks, and their loss sets the filter's gain there.
+XR2 c vcm vss sky130_fd_pr__res_high_po_0p35 l={rcm1}
+XR3 vcm a vss sky130_fd_pr__res_high_po_0p35 l={rcm2}
 XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 
-* cascode gate line, one I*R above vcm
-XM20 vcasc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XR8 vcasc vcm vss sky130_fd_pr__res_high_po_0p35 l=6
+* cascode gate line
+* One I*R above a copy of vcm from a second divider, which carries the line current, so that vcm
+* itself carries none.
+XR4 c x vss sky130_fd_pr__res_high_po_0p35 l={2*rcm1}
+XR5 x a vss sky130_fd_pr__res_high_po_0p35 l={2*rcm2}
+XM20 vcasc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR8 vcasc x vss sky130_fd_pr__res_high_po_0p35 l={rcs}
 XC2 vcasc vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * tail gate lines
-* Wire estimate is about 5 fF on each internal node. Routing of vbn_a, vbn_b, vbn_c and vcm is top level.
 XM11 vbn_a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
 XM12 vbn_b pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.4 L=2 nf=11 ad=9.08 as=9.08 pd=66.1 ps=66.1
 XM13 vbn_c pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
-XM14 vbn_a vbn_a vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM15 vbn_b vbn_b vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM14 vbn_a vbn_a vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM15 vbn_b vbn_b vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM16 vbn_c vbn_c vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads
+CW1 g1 vss 5f
+CW2 n1 vss 5f
+CW3 a vss 5f
+CW4 n2 vss 5f
+CW5 c vss 5f
+CW6 d vss 5f
+CW7 pgate vss 20f
+CW8 ngate vss 5f
 
 * start-up
 * The inverter watches vcas rather than ngate, because ngate floats up to vdd when the core is off.

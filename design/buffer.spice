@@ -13,8 +13,8 @@ XMFN vdd inn outn outn sky130_fd_pr__nfet_01v8 W=400 L=0.25 nf=80 ad=58 as=59.45
 CJP outp vdd 190f
 CJN outn vdd 190f
 
-* current sinks, 28 tail units
-XMSP outp vbn vss vss sky130_fd_pr__nfet_01v8 W=224 L=0.5 nf=28 ad=32.48 as=34.8 pd=231.12 ps=247.78
-XMSN outn vbn vss vss sky130_fd_pr__nfet_01v8 W=224 L=0.5 nf=28 ad=32.48 as=34.8 pd=231.12 ps=247.78
+* current sinks, 20 tail units
+XMSP outp vbn vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.32
+XMSN outn vbn vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.32
 
 .ends

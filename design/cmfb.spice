@@ -2,8 +2,8 @@
 .subckt cmfb outp outn vcm vcmfb vbn vdd vss
 
 * sense resistors
-XR1 outp vs vss sky130_fd_pr__res_high_po w=0.35 l=42
-XR2 outn vs vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR1 outp vs vss sky130_fd_pr__res_high_po w=0.35 l=126   ; 120 kOhm, a third of the first cut's loss on the node
+XR2 outn vs vss sky130_fd_pr__res_high_po w=0.35 l=126
 
 * degenerated pair
 XM1 x vs s1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

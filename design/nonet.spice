@@ -1,5 +1,10 @@
 * nonet
-.subckt nonet inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd vss
+* nonet_open brings out both biquads' inner connections for the loop and node benches; nonet closes
+* them and is the filter.
+.subckt nonet_open inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd vss
++ v2ap v2an v3ap v3an r3ap r3an r2ap r2an g2ap g2an s2ap s2an s3ap s3an
++ v2bp v2bn v3bp v3bn r3bp r3bn r2bp r2bn g2bp g2bn s2bp s2bn s3bp s3bn
++ ka1=0.65 ka2=0.1 kb1=0.16 kb2=0.1
 
 * bias
 XBIAS vbna vbnb vbnc vcm vcas vdd vss bias
@@ -17,9 +22,16 @@ XR1 xp vcm vss sky130_fd_pr__res_high_po w=0.35 l=21
 XR2 xn vcm vss sky130_fd_pr__res_high_po w=0.35 l=21
 
 * filter
-XA xp xn v2ap v2an vcm vcas vbna vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad k1=0.4 k2=0.1
-XB v2ap v2an v2bp v2bn vcm vcas vbnb vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad k1=0.22 k2=0.1
+XA xp xn v2ap v2an v3ap v3an r3ap r3an r2ap r2an g2ap g2an s2ap s2an s3ap s3an vcm vcas vbna vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad_open k1={ka1} k2={ka2}
+XB v2ap v2an v2bp v2bn v3bp v3bn r3bp r3bn r2bp r2bn g2bp g2bn s2bp s2bn s3bp s3bn vcm vcas vbnb vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss biquad_open k1={kb1} k2={kb2}
 
 * output
 XOUT v2bp v2bn outp outn vbnc vdd vss buffer
+.ends
+
+.subckt nonet inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd vss
+X inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd vss
++ v2ap v2an v3ap v3an v3ap v3an v2ap v2an v2ap v2an v2ap v2an v3ap v3an
++ v2bp v2bn v3bp v3bn v3bp v3bn v2bp v2bn v2bp v2bn v2bp v2bn v3bp v3bn
++ nonet_open
 .ends
