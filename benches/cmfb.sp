@@ -1,8 +1,12 @@
-* cmfb: loop gain of the common-mode loops of biquad A by injection at the sense input
+* cmfb: loop gain of the four common-mode loops, each broken at its CMFB sense input
+.include design/integrator.spice
+.include design/biquad.spice
 .include design/nonet.spice
 
-* supply and pins
+* supply
 vdd vdd 0 {vdd}
+
+* code and range pins, 1 kOhm source impedance
 vcode code 0 0
 vrangesel rangesel 0 0
 bd0 d0s 0 v = {vdig} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
@@ -11,90 +15,176 @@ bd2 d2s 0 v = {vdig} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25)
 bd3 d3s 0 v = {vdig} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
 bd4 d4s 0 v = {vdig} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
 bd5 d5s 0 v = {vdig} * floor((v(code) + 0.25) / 32)
-brange rngs 0 v = {vdig} * v(rangesel)
-brangeb rngbs 0 v = {vdig} * (1 - v(rangesel))
+brange ranges 0 v = {vdig} * v(rangesel)
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
-rrange rngs rng 1k
-rrangeb rngbs rngb 1k
+rrange ranges range 1k
 
-* bias
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+* 100 ohm differential source, with no signal: the loop injections are the only AC sources
+vsp sp 0 dc 0 ac 0
+vsn sn 0 dc 0 ac 0
+rsp sp inp 50
+rsn sn inn 50
 
-* node 2: the units of integrator 1, the input and damping units, the cap bank, and the gates it drives
-XI1L v3n v3p n2p n2n f2 vbna vcas vdd 0 vdd 0 gm_unit k=1
-XI1H v3n v3p n2p n2n f2 vbna vcas rng rngb vdd 0 gm_unit k=0.9
-XG1L vcm vcm n2p n2n f2 vbna vcas vdd 0 vdd 0 gm_unit k=0.4
-XG1H vcm vcm n2p n2n f2 vbna vcas rng rngb vdd 0 gm_unit k=0.36
-XG2L n2n n2p n2p n2n f2 vbna vcas vdd 0 vdd 0 gm_unit k=0.1
-XG2H n2n n2p n2p n2n f2 vbna vcas rng rngb vdd 0 gm_unit k=0.09
-XB2 n2p n2n d0 d1 d2 d3 d4 d5 vdd 0 cap_bank
-XC2 s2p s2n vcm f2 vbnc vdd 0 cmfb
-vi2p s2p n2p dc 0 ac 1
-vi2n s2n n2n dc 0 ac 1
-CW2P n2p 0 70f
-CW2N n2n 0 70f
-XN2L n2p n2n v3p v3n f3 vbna vcas vdd 0 vdd 0 gm_unit k=1
-XN2H n2p n2n v3p v3n f3 vbna vcas rng rngb vdd 0 gm_unit k=0.9
-XN2B n2p n2n o2p o2n fo vbnb vcas vdd 0 vdd 0 gm_unit k=0.22
-XN2C n2p n2n o2p o2n fo vbnb vcas rng rngb vdd 0 gm_unit k=0.198
+* filter: every inner connection closed as in nonet, except the CMFB sense inputs
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0
++ v2ap v2an v3ap v3an v3ap v3an v2ap v2an v2ap v2an s2ap s2an s3ap s3an
++ v2bp v2bn v3bp v3bn v3bp v3bn v2bp v2bn v2bp v2bn s2bp s2bn s3bp s3bn
++ nonet_open
 
-* node 3: the units of integrator 2 drive it, integrator 1 loads it
-XB3 v3p v3n d0 d1 d2 d3 d4 d5 vdd 0 cap_bank
-XC3 s3p s3n vcm f3 vbnc vdd 0 cmfb
-vi3p s3p v3p dc 0 ac 0
-vi3n s3n v3n dc 0 ac 0
-CW3P v3p 0 70f
-CW3N v3n 0 70f
+* mixer model
+XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* the next biquad's node, held at a copy of vcm
-bhold hold 0 v = v(vcm)
-vo2p o2p hold 0
-vo2n o2n hold 0
-vfo fo 0 1.0
+* loop breaks: each sense input follows its node through a 0 V source, which carries the
+* common-mode injection of its loop; the sense resistors still load the node through it
+vs2ap s2ap v2ap dc 0 ac 0
+vs2an s2an v2an dc 0 ac 0
+vs3ap s3ap v3ap dc 0 ac 0
+vs3an s3an v3an dc 0 ac 0
+vs2bp s2bp v2bp dc 0 ac 0
+vs2bn s2bn v2bn dc 0 ac 0
+vs3bp s3bp v3bp dc 0 ac 0
+vs3bn s3bn v3bn dc 0 ac 0
+
+.save v(v2ap) v(v2an) v(s2ap) v(s2an) v(v3ap) v(v3an) v(s3ap) v(s3an)
+.save v(v2bp) v(v2bn) v(s2bp) v(s2bn) v(v3bp) v(v3bn) v(s3bp) v(s3bn)
 
 .control
 set num_threads=1
-set pm = 180
-foreach node 2 3
-  if $node = 2
-    alter vi2p ac = 1
-    alter vi2n ac = 1
-    alter vi3p ac = 0
-    alter vi3n ac = 0
-  else
-    alter vi2p ac = 0
-    alter vi2n ac = 0
-    alter vi3p ac = 1
-    alter vi3n ac = 1
+set pm = 1000
+set gainmin = 1000
+set wrong = 0
+set worst = "none"
+set wkind = 0
+set wf = 0
+set runs = 0
+
+* loop names are the node and the biquad, as in the pin names: 2a is node 2 of biquad A
+foreach lp 2a 3a 2b 3b
+  * injection on this loop's sense input only; the other three loops stay closed
+  foreach other 2a 3a 2b 3b
+    alter vs{$other}p ac = 0
+    alter vs{$other}n ac = 0
   end
+  alter vs{$lp}p ac = 1
+  alter vs{$lp}n ac = 1
+  set thiswrong = 0
   foreach sel 0 1
     alter vrangesel dc = $sel
     foreach code 0 63
       alter vcode dc = $code
-      ac dec 50 1e4 2e9
-      if $node = 2
-        let loop = -(v(n2p) + v(n2n)) / (v(s2p) + v(s2n))
-      else
-        let loop = -(v(v3p) + v(v3n)) / (v(s3p) + v(s3n))
-      end
+      ac dec 50 1e3 2e9
+
+      * return ratio of the common mode; positive at low frequency for negative feedback
+      let loop = -(v(v{$lp}p) + v(v{$lp}n)) / (v(s{$lp}p) + v(s{$lp}n))
       let mag = db(loop)
-      let phase = 180 / pi * cph(loop)
-      meas ac fc when mag=0 fall=1
-      meas ac pc find phase at=fc
-      let margin = 180 + pc
-      echo "node $node range $sel code $code: crossover $&fc phase margin $&margin"
+      let ph = 180 / pi * cph(loop)
+      let n = length(mag)
+      let nm1 = n - 1
+      let nm2 = n - 2
+      let relow = real(loop[0])
+      let glow = mag[0]
+      let ghigh = mag[nm1]
+      if glow < $gainmin
+        set gainmin = "$&glow"
+      end
+
+      * every 0 dB crossing between two points, phase and frequency interpolated on the gain
+      let ma = mag[0,$&nm2]
+      let mb = mag[1,$&nm1]
+      let pa = ph[0,$&nm2]
+      let pb = ph[1,$&nm1]
+      let fa = real(frequency[0,$&nm2])
+      let fb = real(frequency[1,$&nm1])
+      let isx = (ma * mb le 0) * (ma ne mb)
+      let fr = ma / (ma - mb + (ma eq mb))
+      let pc = pa + (pb - pa) * fr
+      let fc = fa * exp(fr * ln(fb / fa))
+      * the margin is the distance of the unwrapped phase from +-180 degrees, negative beyond it
+      let mc = isx * (180 - abs(pc)) + (1 - isx) * 1000
+      let nx = 0
+      let margin = 1000
+      let fworst = 0
+      let k = 0
+      while k < length(mc)
+        if isx[k] > 0
+          let nx = nx + 1
+          if mc[k] < margin
+            let margin = mc[k]
+            let fworst = fc[k]
+          end
+        end
+        let k = k + 1
+      end
+
+      * ngspice lowercases what set stores, so the unit words stay in echo lines;
+      * kind: 0 measured crossing, 1 wrong sign, 2 no crossing, 3 still above 0 dB at 2 GHz
+      let fmhz = fworst / 1e6
+      set kind = 0
+      if relow le 0
+        * positive feedback: the loop has no phase margin at all, so it counts as 0 degrees
+        set thiswrong = 1
+        set kind = 1
+        let margin = 0
+        echo "loop $lp range $sel code $code: wrong sign, real part $&relow at 1 kHz, so margin 0"
+      else
+        if nx = 0
+          * no crossing in the sweep: the margin was not measured, so it counts as 0 degrees
+          set kind = 2
+          let margin = 0
+          echo "loop $lp range $sel code $code: no 0 dB crossing from 1 kHz to 2 GHz, gain $&glow to $&ghigh dB, so margin 0"
+        else
+          if ghigh > 0
+            * still above 0 dB at 2 GHz: a later crossing would be missed, so it counts as 0 degrees
+            set kind = 3
+            let margin = 0
+            echo "loop $lp range $sel code $code: gain $&ghigh dB at 2 GHz, above 0 dB, so margin 0"
+          end
+        end
+      end
+      echo "loop $lp range $sel code $code: gain $&glow dB at 1 kHz, $&nx crossings, worst at $&fmhz MHz, phase margin $&margin"
       if margin < $pm
         set pm = "$&margin"
+        set worst = "loop $lp range $sel code $code"
+        set wkind = $kind
+        set wf = "$&fmhz"
       end
+      let tmp = $runs + 1
+      set runs = "$&tmp"
       destroy
     end
   end
+  * a loop counts once, however many of its range and code settings have the wrong sign
+  let tmp = $wrong + $thiswrong
+  set wrong = "$&tmp"
+end
+* 4 loops, 2 ranges, 2 codes: fewer runs than that is a bench that did not run, and fails
+if $runs < 16
+  echo "only $runs of 16 loop runs were measured"
+  set pm = 0
+  set gainmin = 0
+  set wrong = 4
+end
+if $wkind = 0
+  echo "worst loop: $worst, crossover $wf MHz"
+end
+if $wkind = 1
+  echo "worst loop: $worst, wrong sign"
+end
+if $wkind = 2
+  echo "worst loop: $worst, no 0 dB crossing from 1 kHz to 2 GHz"
+end
+if $wkind = 3
+  echo "worst loop: $worst, above 0 dB at 2 GHz"
 end
 echo "pm_deg = $pm"
+echo "dc_gain_db = $gainmin"
+echo "wrong_sign_loops = $wrong"
 .endc
 .end

@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
 
 * load gate line from a scaled replica, so that the loads carry about the tail current
-XMR1 gr vbna 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMR2 gr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMR1 gr vbna 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMR2 gr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.8 L=1 nf=2 ad=4.176 as=8.352 pd=29.98 ps=59.96
 
 * two tones of 105 mV peak differential each, at 18 and 20 MHz
 vt1 t1 0 dc 0 ac 1 sin(0 105m 18e6)

@@ -40,97 +40,92 @@ XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-.save v(outp) v(outn)
-
 .control
 set num_threads=1
 alter vrangesel dc = 0
 set target = 100e6
 
-  * binary search for the code that peaks nearest the channel; f0 falls as the code rises
-  set lo = 0
-  set hi = 63
-  set flo = 0
-  set fhi = 0
-  set step = 0
-  set final = 0
-  while $step < 12
-    if $final = 0
-      if $step = 0
-        set code = $lo
-      else
-        if $step = 1
-          set code = $hi
-        else
-          let tmp = floor(($lo + $hi) / 2)
-          set code = "$&tmp"
-        end
-      end
-    end
-    alter vcode dc = $code
-    if $final = 1
-      set step = 99
-    else
-      * peak frequency from the -0.5 dB points
-      ac dec 40 10e6 2e9
-      let g = db(v(outp) - v(outn))
-      meas ac gmax max g
-      let gtop = g - gmax + 0.5
-      meas ac fa when gtop=0 rise=1
-      meas ac fb when gtop=0 fall=LAST
-      let tmp = sqrt(fa * fb)
-      set fpk = "$&tmp"
-      destroy
-      if $step = 0
-        set flo = $fpk
-      end
-      if $step = 1
-        set fhi = $fpk
-      end
-      if $step > 1
-        if $fpk > $target
-          set lo = $code
-          set flo = $fpk
-        else
-          set hi = $code
-          set fhi = $fpk
-        end
-      end
-      let tmp = $step + 1
-      set step = "$&tmp"
+.endc
+.include benches/search.inc
+.control
 
-      * nearest on a log scale; an end code stands when the channel is out of reach
-      if $step = 2
-        if $flo < $target
-          set code = 0
-          set final = 1
-        end
-        if $fhi > $target
-          set code = 63
-          set final = 1
-        end
+  * saturation margins of every integrator's range-L unit, with the tones on
+  foreach stage xa xb
+    foreach position xi1 xi2
+      set unit = xdut.x.{$stage}.{$position}.xl
+      save @m.{$unit}.xm7.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+      save @m.{$unit}.xm8.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+      foreach device xm1 xm2 xm16 xm17
+        save @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       end
-      if $final = 0
-        if $step > 1
-          if $hi - $lo < 2
-            let dlo = abs(ln($flo / $target))
-            let dhi = abs(ln($target / $fhi))
-            if dlo < dhi
-              set code = $lo
-            else
-              set code = $hi
-            end
-            set final = 1
-          end
-        end
+      foreach device xm9 xm10
+        save @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
       end
     end
   end
-  alter vcode dc = $code
+  save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an) v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn)
 
   * 1 us window after 0.2 us of settling
   tran 100p 1.2u 0.2u 100p
   let vout = v(outp) - v(outn)
+
+  * smallest margin over the window, by device group
+  set worst_tail = 9
+  set worst_pair = 9
+  set worst_cascode = 9
+  set worst_load = 9
+  foreach stage xa xb
+    foreach position xi1 xi2
+      set unit = xdut.x.{$stage}.{$position}.xl
+      foreach device xm7 xm8
+        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+        let low = vecmin(margin)
+        if low < $worst_tail
+          set worst_tail = "$&low"
+        end
+      end
+      foreach device xm1 xm2
+        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+        let low = vecmin(margin)
+        if low < $worst_pair
+          set worst_pair = "$&low"
+        end
+      end
+      foreach device xm16 xm17
+        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+        let low = vecmin(margin)
+        if low < $worst_cascode
+          set worst_cascode = "$&low"
+        end
+      end
+      foreach device xm9 xm10
+        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        let low = vecmin(margin)
+        if low < $worst_load
+          set worst_load = "$&low"
+        end
+      end
+    end
+  end
+  let tail_mv = 1000 * $worst_tail
+  let pair_mv = 1000 * $worst_pair
+  let cascode_mv = 1000 * $worst_cascode
+  let load_mv = 1000 * $worst_load
+  let sat_mv = min(min(tail_mv, pair_mv), min(cascode_mv, load_mv))
+  echo "tail_margin_mv = $&tail_mv"
+  echo "pair_margin_mv = $&pair_mv"
+  echo "cascode_margin_mv = $&cascode_mv"
+  echo "load_margin_mv = $&load_mv"
+  echo "sat_margin_mv = $&sat_mv"
+
+  * peak differential swing of each resonator node, both tones together
+  foreach node v2a v3a v2b v3b
+    let swing = v(xdut.{$node}p) - v(xdut.{$node}n)
+    meas tran swingpp pp swing from=0.2u to=1.2u
+    let swingmv = 500 * swingpp
+    echo "swing_{$node}_mv = $&swingmv"
+  end
+
   linearize vout
   wrdata tones.txt vout
   echo "code_100 = $code"
