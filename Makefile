@@ -2,17 +2,18 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/nonet.toml
+CONFIGS := signoff/nonet.toml signoff/integrator.toml
 
-.PHONY: all check signoff tests test main pending clean
+.PHONY: all check signoff tests test main pending layout clean-layout crossed im3-budget clean
 
 # The design is hand-written netlists; there is nothing to compile.
 all: check
 
 check:
-	$(SIGNOFF) validate $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 tests:
 	tclsh tests/test_tones.tcl
@@ -21,10 +22,28 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: check tests pending signoff
+test: check tests pending layout signoff
 
 main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
+
+# Drawn integrator: .mag cells and integrator.gds under build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
+
+clean-layout:
+	rm -rf build/layout
+
+# Outside CI: block benches at the crossed corners, and the filter past the current budget at tt
+crossed:
+	$(SIGNOFF) sim benches/crossed.toml range gm_unit buffer cmfb startup --out build/crossed
+
+im3-budget:
+	rm -rf build/im3_budget
+	mkdir -p build/im3_budget
+	cp -r design benches signoff tools build/im3_budget/
+	cd build/im3_budget && patch -p1 < benches/im3_budget.patch
+	cd build/im3_budget && $(SIGNOFF) sim signoff/nonet.toml im3 ac noise idd --corner tt --samples 0 --out ../im3_budget_runs
 
 clean:
 	rm -rf build spec

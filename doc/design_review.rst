@@ -113,3 +113,89 @@ signoff configuration ``signoff/nonet.toml``.
      - Not built yet. The detector model will have a latency and the logic a stated settling time
        before it accepts a power word; the bank's bit 5 takes about 4 us to turn off.
      - Logic bench (pending).
+
+Second review
+-------------
+
+The first cut was read again with its measurements, and the revised plan was given to a reviewer
+with no part in it. The findings below are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 32 21
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - IM3 is -9.9 dBc against -35 dBc; one unit gives -33 dBc at two tones of 105 mV and the
+       resonators add in phase.
+     - None within 24 mA. Three attempts and a point past the budget are recorded in
+       ``doc/notes/im3-attempts.md``; the row stays pending with its best figure.
+     - Rows im3 and im3_mismatch; make im3-budget.
+   * - R2
+     - serious
+     - Node losses set Q and gain: 45% of the damping at tt, 60% at ss_hot, gain 1.3 dB there.
+     - Losses that cost no headroom cut (CMFB sense 120 kOhm, bank pull-ups at L = 16), and the
+       loads kept away from triode at ss_hot by the replica vcm, wider tails and wider loads. Gain
+       is now 4.0 dB at ss_hot.
+     - Rows gain_48, gain_100, gain_287; project row node_loss (loss bench) at every corner.
+   * - R3
+     - serious
+     - Only biquad A's loops were broken, and a loop of the wrong sign read as a pass.
+     - The cmfb bench breaks all four loops at codes 0 and 63 of both ranges, takes the worst
+       margin over every crossing, and counts a loop of the wrong sign as 0 degrees.
+     - Rows cmfb_pm, cmfb_dc_gain, cmfb_sign; fault cmfb_polarity_reversed.
+   * - R4
+     - serious
+     - The stab bench's common-mode windows scaled with the filter's period.
+     - The common mode is judged in fixed windows at every code.
+     - Row no_oscillation.
+   * - R5
+     - serious
+     - One stab run took 30 minutes at ss_cold and timed out CI.
+     - Every bench run is kept under 10 minutes on one core, CI under 100 core-minutes.
+     - The CI time in the README.
+   * - R6
+     - serious
+     - Saturation margins were taken with the outputs held at vcm.
+     - The im3 bench reads every integrator's tail, pair, cascode and load margins over the IM3
+       test's tones at every corner.
+     - Project row cell_headroom (at least 50 mV).
+   * - R7
+     - serious
+     - MIM bottom plates, switch terminals and inner nets had no estimated capacitance.
+     - Estimates added, and range H reaches 328 MHz at ss_hot on the schematic. The drawn cell
+       shows the estimates were low at code 0 (see the architecture notes); the benches on the
+       extracted cell are pending.
+     - Rows range_h_high and range_h_high_drawn_margin; pending extracted_every_position.
+   * - R8
+     - serious
+     - With the first cut's losses a Q of 5 at tt became 3.7 at ss_hot.
+     - Damping kept as Gm2 at k = 0.1 and the losses made to grow less from tt to ss_hot (47% to
+       57%). Gain is 4.0 to 8.8 dB over the corners and channels.
+     - Rows gain_48, gain_100, gain_287, rej3_48, rej3_100, rej3_287.
+   * - R9
+     - serious
+     - Noise at ss_hot was budgeted by scaling tt.
+     - Biquad A's Gm1 raised to k = 0.65 and B's lowered to 0.16, within 24 mA (the buffer gave up
+       0.8 mA). Noise is 23.4 nV/rtHz at ss_hot.
+     - Row noise at every corner; row idd.
+   * - R10
+     - serious
+     - A vcm following the load's Vsg follows the lvt PMOS threshold.
+     - vcm is a tap between a pair-on-tail replica and a load replica.
+     - Row cell_headroom at ss_cold and ss_hot.
+   * - R11
+     - serious
+     - A resistor damping switched by an NMOS at vcm would be off.
+     - Not used: the damping stays a Gm unit on the tail enable.
+     - Rows gain_287, bw_287.
+   * - R12
+     - moderate
+     - The model must be within about 0.8% at the low end for the search to land within a code.
+     - Not built yet.
+     - Pending model_f0, model_search.
