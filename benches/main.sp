@@ -47,10 +47,16 @@ set num_threads=1
 alter vrangesel dc = 0
 set target = 100e6
 
-* the code comes from a small-signal search at the settled supply
+* the code comes from a small-signal search at the settled supply, held flat
+* Where ngspice's operating point does not converge it falls back to a transient one that starts
+* from the PWL's first value, so the PWL must not start at 0 V during the search.
+let tmp = @vdd[dc]
+set supply = "$&tmp"
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 .endc
 .include benches/search.inc
 .control
+alter @vdd[pwl] = [ 0 0 20e-9 $supply ]
 
 
   * 20 ns ramp, then 1 us for the bias, bank and CMFB to settle; 10 periods of 100 MHz measured

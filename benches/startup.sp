@@ -34,18 +34,23 @@ XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-.save i(vdd) v(vdd)
+.save i(vdd)
 
 .control
 set num_threads=1
 set worst = 1
+let tmp = @vdd[dc]
+set supply = "$&tmp"
 foreach code 0 63
   alter vcode dc = $code
+
+  * reference current with the supply held flat
+  * Where ngspice's operating point does not converge it falls back to a transient one that starts
+  * from the PWL's first value, so the PWL must not start at 0 V here.
+  alter @vdd[pwl] = [ 0 $supply 1 $supply ]
   op
   let tmp = -i(vdd)
   set started = "$&tmp"
-  let tmp = v(vdd)
-  set supply = "$&tmp"
   destroy
 
   * fast ramp, then slow ramp

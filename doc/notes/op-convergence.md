@@ -17,7 +17,8 @@ vcasc now hangs off the tap of a second divider with the same ratio, which carri
 and vcm has no source or sink on it. The configuration also sets `gmin=1e-10` for every
 simulation (10 GOhm across each junction, far above any node impedance in the filter), which the
 replica dividers needed at ff_cold; reltol=1e-4 also converged but made the ac bench five times
-slower.
+slower. At ff_cold and code 63 the operating point still falls back to ngspice's transient one; see
+`main-op-fallback.md`.
 
 Figures are from development decks of the main and ac benches at ff_cold on 2026-12-20, which are
 not kept in the project.
