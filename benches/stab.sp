@@ -36,13 +36,83 @@ XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-.save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v2bp) v(xdut.v2bn)
+* time-step sense
+* The filter nodes hold a large DC charge, which hides the ring from the truncation-error control.
+* This capacitor sees only the differential output, so the step follows the ring while it lasts
+* and grows to tmax once it has died.
+esense sense 0 outp outn 1
+csense sense 0 1p
+
+* operating-point hints
+* Without them most operating points fall back to gmin stepping, up to 10000 iterations at ff_cold.
+* We take the levels from a first operating point of each range and re-read the deck (reset), since
+* fixed levels are not close enough: the filter nodes sit inside the CMFB loops, and the inner
+* nodes of an idle range-H unit are held only by leakage. A bank bit's terminals are 0 V when it is
+* on. A renamed net only draws a warning.
+.param hint_range=0 hint_a=1.24 hint_b=1.24 hint_src_a=1 hint_drn_a=1.24 hint_src_b=1 hint_drn_b=1.24
+.nodeset v(xdut.x.rng)={hint_range*vdd} v(xdut.x.rngb)={(1-hint_range)*vdd}
++ v(xdut.v2ap)={hint_a} v(xdut.v2an)={hint_a} v(xdut.v3ap)={hint_a} v(xdut.v3an)={hint_a}
++ v(xdut.v2bp)={hint_b} v(xdut.v2bn)={hint_b} v(xdut.v3bp)={hint_b} v(xdut.v3bn)={hint_b}
+.nodeset v(xdut.x.xa.xi1.xh.sa)={hint_src_a} v(xdut.x.xa.xi1.xh.sb)={hint_src_a} v(xdut.x.xa.xi1.xh.ma)={hint_src_a} v(xdut.x.xa.xi1.xh.mb)={hint_src_a}
++ v(xdut.x.xa.xi1.xh.cn)={hint_drn_a} v(xdut.x.xa.xi1.xh.cp)={hint_drn_a}
+.nodeset v(xdut.x.xa.xi2.xh.sa)={hint_src_a} v(xdut.x.xa.xi2.xh.sb)={hint_src_a} v(xdut.x.xa.xi2.xh.ma)={hint_src_a} v(xdut.x.xa.xi2.xh.mb)={hint_src_a}
++ v(xdut.x.xa.xi2.xh.cn)={hint_drn_a} v(xdut.x.xa.xi2.xh.cp)={hint_drn_a}
+.nodeset v(xdut.x.xa.xg1h.sa)={hint_src_a} v(xdut.x.xa.xg1h.sb)={hint_src_a} v(xdut.x.xa.xg1h.ma)={hint_src_a} v(xdut.x.xa.xg1h.mb)={hint_src_a}
++ v(xdut.x.xa.xg1h.cn)={hint_drn_a} v(xdut.x.xa.xg1h.cp)={hint_drn_a}
+.nodeset v(xdut.x.xa.xg2h.sa)={hint_src_a} v(xdut.x.xa.xg2h.sb)={hint_src_a} v(xdut.x.xa.xg2h.ma)={hint_src_a} v(xdut.x.xa.xg2h.mb)={hint_src_a}
++ v(xdut.x.xa.xg2h.cn)={hint_drn_a} v(xdut.x.xa.xg2h.cp)={hint_drn_a}
+.nodeset v(xdut.x.xb.xi1.xh.sa)={hint_src_b} v(xdut.x.xb.xi1.xh.sb)={hint_src_b} v(xdut.x.xb.xi1.xh.ma)={hint_src_b} v(xdut.x.xb.xi1.xh.mb)={hint_src_b}
++ v(xdut.x.xb.xi1.xh.cn)={hint_drn_b} v(xdut.x.xb.xi1.xh.cp)={hint_drn_b}
+.nodeset v(xdut.x.xb.xi2.xh.sa)={hint_src_b} v(xdut.x.xb.xi2.xh.sb)={hint_src_b} v(xdut.x.xb.xi2.xh.ma)={hint_src_b} v(xdut.x.xb.xi2.xh.mb)={hint_src_b}
++ v(xdut.x.xb.xi2.xh.cn)={hint_drn_b} v(xdut.x.xb.xi2.xh.cp)={hint_drn_b}
+.nodeset v(xdut.x.xb.xg1h.sa)={hint_src_b} v(xdut.x.xb.xg1h.sb)={hint_src_b} v(xdut.x.xb.xg1h.ma)={hint_src_b} v(xdut.x.xb.xg1h.mb)={hint_src_b}
++ v(xdut.x.xb.xg1h.cn)={hint_drn_b} v(xdut.x.xb.xg1h.cp)={hint_drn_b}
+.nodeset v(xdut.x.xb.xg2h.sa)={hint_src_b} v(xdut.x.xb.xg2h.sb)={hint_src_b} v(xdut.x.xb.xg2h.ma)={hint_src_b} v(xdut.x.xb.xg2h.mb)={hint_src_b}
++ v(xdut.x.xb.xg2h.cn)={hint_drn_b} v(xdut.x.xb.xg2h.cp)={hint_drn_b}
+.nodeset v(xdut.x.xa.xi1.xb.xp0)=0 v(xdut.x.xa.xi1.xb.xp1)=0 v(xdut.x.xa.xi1.xb.xp2)=0
++ v(xdut.x.xa.xi1.xb.xp3)=0 v(xdut.x.xa.xi1.xb.xp4)=0 v(xdut.x.xa.xi1.xb.xp5)=0
++ v(xdut.x.xa.xi1.xb.xn0)=0 v(xdut.x.xa.xi1.xb.xn1)=0 v(xdut.x.xa.xi1.xb.xn2)=0
++ v(xdut.x.xa.xi1.xb.xn3)=0 v(xdut.x.xa.xi1.xb.xn4)=0 v(xdut.x.xa.xi1.xb.xn5)=0
+.nodeset v(xdut.x.xa.xi2.xb.xp0)=0 v(xdut.x.xa.xi2.xb.xp1)=0 v(xdut.x.xa.xi2.xb.xp2)=0
++ v(xdut.x.xa.xi2.xb.xp3)=0 v(xdut.x.xa.xi2.xb.xp4)=0 v(xdut.x.xa.xi2.xb.xp5)=0
++ v(xdut.x.xa.xi2.xb.xn0)=0 v(xdut.x.xa.xi2.xb.xn1)=0 v(xdut.x.xa.xi2.xb.xn2)=0
++ v(xdut.x.xa.xi2.xb.xn3)=0 v(xdut.x.xa.xi2.xb.xn4)=0 v(xdut.x.xa.xi2.xb.xn5)=0
+.nodeset v(xdut.x.xb.xi1.xb.xp0)=0 v(xdut.x.xb.xi1.xb.xp1)=0 v(xdut.x.xb.xi1.xb.xp2)=0
++ v(xdut.x.xb.xi1.xb.xp3)=0 v(xdut.x.xb.xi1.xb.xp4)=0 v(xdut.x.xb.xi1.xb.xp5)=0
++ v(xdut.x.xb.xi1.xb.xn0)=0 v(xdut.x.xb.xi1.xb.xn1)=0 v(xdut.x.xb.xi1.xb.xn2)=0
++ v(xdut.x.xb.xi1.xb.xn3)=0 v(xdut.x.xb.xi1.xb.xn4)=0 v(xdut.x.xb.xi1.xb.xn5)=0
+.nodeset v(xdut.x.xb.xi2.xb.xp0)=0 v(xdut.x.xb.xi2.xb.xp1)=0 v(xdut.x.xb.xi2.xb.xp2)=0
++ v(xdut.x.xb.xi2.xb.xp3)=0 v(xdut.x.xb.xi2.xb.xp4)=0 v(xdut.x.xb.xi2.xb.xp5)=0
++ v(xdut.x.xb.xi2.xb.xn0)=0 v(xdut.x.xb.xi2.xb.xn1)=0 v(xdut.x.xb.xi2.xb.xn2)=0
++ v(xdut.x.xb.xi2.xb.xn3)=0 v(xdut.x.xb.xi2.xb.xn4)=0 v(xdut.x.xb.xi2.xb.xn5)=0
+
+.save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an)
++ v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn)
++ v(xdut.x.xa.xi1.xh.sa) v(xdut.x.xa.xi1.xh.cn) v(xdut.x.xb.xi1.xh.sa) v(xdut.x.xb.xi1.xh.cn)
 
 .control
 set num_threads=1
 set ringing = 0
+set bad = 0
 
 foreach sel 0 1
+
+  * hint levels
+  alterparam hint_range = $sel
+  reset
+  option klu noinit itl1=300
+  alter vrangesel dc = $sel
+  op
+  alterparam hint_a = $&v(xdut.v2ap)
+  alterparam hint_b = $&v(xdut.v2bp)
+  alterparam hint_src_a = $&v(xdut.x.xa.xi1.xh.sa)
+  alterparam hint_drn_a = $&v(xdut.x.xa.xi1.xh.cn)
+  alterparam hint_src_b = $&v(xdut.x.xb.xi1.xh.sa)
+  alterparam hint_drn_b = $&v(xdut.x.xb.xi1.xh.cn)
+  reset
+  destroy all
+  * trtol = 2 keeps the step near a twelfth of a period while the filter rings
+  option klu noinit itl1=300 trtol=2
   alter vrangesel dc = $sel
 
   * centre frequency at the two end codes; 1/f0 is close to linear in the code
@@ -60,29 +130,56 @@ foreach sel 0 1
     set f$code = "$&tmp"
     destroy
   end
+  if $f63 >= $f0
+    echo "stab: range $sel, code 63 does not tune below code 0 ($f63 and $f0 Hz)"
+    set bad = 1
+  end
 
-  * a kick at 2 ns, then the envelope 20 periods later
+  * kick at 2 ns
+  * A ring counts when the late window keeps more than half the peak to peak of the early one. The
+  * differential output is judged 2 to 4 and 22 to 24 periods after the kick, and the node common
+  * modes at fixed times, 50 to 250 ns and 450 to 650 ns after the kick, so that each window holds
+  * a whole period of a 5 MHz ring.
   let code = 0
   while code < 64
     alter vcode dc = $&code
     let period = 1 / $f0 + code / 63 * (1 / $f63 - 1 / $f0)
-    let tstep = period / 16
-    let tstop = 2n + 24 * period
+    * A step below one period leaves at least two points in each differential window.
+    let tmax = 5n
+    if 0.8 * period < tmax
+      let tmax = 0.8 * period
+    end
+    let tstop = 652n
+    if 2n + 24 * period > tstop
+      let tstop = 2n + 24 * period
+    end
     let w1a = 2n + 2 * period
     let w1b = 2n + 4 * period
     let w2a = 2n + 22 * period
-    tran $&tstep $&tstop 0 $&tstep
+    let w2b = 2n + 24 * period
+    tran $&tmax $&tstop 0 $&tmax
+
     let vd = v(outp) - v(outn)
-    let vca = v(xdut.v2ap) + v(xdut.v2an)
-    let vcb = v(xdut.v2bp) + v(xdut.v2bn)
     meas tran d1 pp vd from=$&w1a to=$&w1b
-    meas tran d2 pp vd from=$&w2a to=$&tstop
-    meas tran a1 pp vca from=$&w1a to=$&w1b
-    meas tran a2 pp vca from=$&w2a to=$&tstop
-    meas tran b1 pp vcb from=$&w1a to=$&w1b
-    meas tran b2 pp vcb from=$&w2a to=$&tstop
-    * slow common-mode settling after the supply kick is not ringing, so the node sums need 5 mV as well
-    let ring = (d2 gt 0.5 * d1) + (a2 gt 0.5 * a1) * (a2 gt 5m) + (b2 gt 0.5 * b1) * (b2 gt 5m)
+    meas tran d2 pp vd from=$&w2a to=$&w2b
+    let ratio = d2 / d1
+    let ring = ratio gt 0.5
+
+    * Slow common-mode settling after the supply kick is not ringing: a node's common mode
+    * counts only when it also keeps more than 0.1 mV peak to peak in the late window.
+    let late = 0
+    foreach node 2a 3a 2b 3b
+      let cm = (v(xdut.v{$node}p) + v(xdut.v{$node}n)) / 2
+      meas tran early pp cm from=52n to=252n
+      meas tran cmlate pp cm from=452n to=652n
+      let ring = ring + (cmlate gt 0.5 * early) * (cmlate gt 0.1m)
+      if cmlate > late
+        let late = cmlate
+      end
+    end
+    let points = length(time)
+    echo "range $sel code $&code: differential $&d1 to $&d2 V, common mode late $&late V, $&points points"
+
     if ring > 0
       let tmp = $ringing + 1
       set ringing = "$&tmp"
@@ -92,6 +189,9 @@ foreach sel 0 1
     let code = code + 1
   end
 end
-echo "ringing_codes = $ringing"
+
+if $bad = 0
+  echo "ringing_codes = $ringing"
+end
 .endc
 .end
