@@ -141,7 +141,7 @@ with no part in it. The findings below are numbered as in that review.
      - Node losses set Q and gain: 45% of the damping at tt, 60% at ss_hot, gain 1.3 dB there.
      - Losses that cost no headroom cut (CMFB sense 120 kOhm, bank pull-ups at L = 16), and the
        loads kept away from triode at ss_hot by the replica vcm, wider tails and wider loads. Gain
-       is now 4.0 dB at ss_hot.
+       is 3.9 dB at ss_hot in the CI run of fc371a6.
      - Rows gain_48, gain_100, gain_287; project row node_loss (loss bench) at every corner.
    * - R3
      - serious
@@ -168,21 +168,21 @@ with no part in it. The findings below are numbered as in that review.
    * - R7
      - serious
      - MIM bottom plates, switch terminals and inner nets had no estimated capacitance.
-     - Estimates added, and range H reaches 328 MHz at ss_hot on the schematic. The drawn cell
+     - Estimates added, and range H reaches 326 MHz at ss_hot on the schematic (CI run of fc371a6). The drawn cell
        shows the estimates were low at code 0 (see the architecture notes); the benches on the
        extracted cell are pending.
      - Rows range_h_high and range_h_high_drawn_margin; pending extracted_every_position.
    * - R8
      - serious
      - With the first cut's losses a Q of 5 at tt became 3.7 at ss_hot.
-     - Damping kept as Gm2 at k = 0.1 and the losses made to grow less from tt to ss_hot (47% to
-       57%). Gain is 4.0 to 8.8 dB over the corners and channels.
+     - Damping kept as Gm2 at k = 0.1 and the losses made to grow less from tt to ss_hot (46% to
+       57% in the CI run of fc371a6). Gain is 3.9 to 9.7 dB over the corners and channels there.
      - Rows gain_48, gain_100, gain_287, rej3_48, rej3_100, rej3_287.
    * - R9
      - serious
      - Noise at ss_hot was budgeted by scaling tt.
      - Biquad A's Gm1 raised to k = 0.65 and B's lowered to 0.16, within 24 mA (the buffer gave up
-       0.8 mA). Noise is 23.4 nV/rtHz at ss_hot.
+       0.8 mA). Noise is 23.8 nV/rtHz at ss_hot in the CI run of fc371a6.
      - Row noise at every corner; row idd.
    * - R10
      - serious

@@ -15,7 +15,8 @@ Gm2 on v2. Every position holds the same `integrator` cell: a range-L `gm_unit` 
 Biquad A carries most of the gain because its Gm1 sets the input-referred noise of its own
 resonator, while biquad B's contribution is fixed by the total gain (its resonator noise over
 Gm1 of A times Gm1 of B). At ss_hot, 55% of the output noise comes from biquad B's resonator units
-and 29% from biquad A's.
+and 29% from biquad A's (a development .noise run with its per-device contributions at 100 MHz, on
+2026-12-20, with biquad A's Gm1 at k = 0.55).
 
 Gm1 and Gm2 have their own 0.9x range-H units. k scales every width of a unit, and the unit's
 finger counts follow it.

@@ -48,8 +48,9 @@ losses; biquad B's peak swing fell to 106 mV. Most of the 6 dB comes from the sm
 from the unit.
 
 ## Where it stands
-The best figure that keeps every other row is the starting point's, -10.2 dBc (ff_cold), and the
-best figure at all is -11.2 dBc (attempt 1, which fails the noise row). The unit, not the current,
+The landed design, whose vcasc line differs slightly from the starting point's, gives -9.97 dBc at
+ss_cold and -10.5 at tt (`doc/results.md`). The best figure at all is -11.2 dBc at the worst
+corner (attempt 1, which fails the noise row). The unit, not the current,
 is the limit: a linear degeneration would give about 9 dB, and the rest would still need the
 current that the plan estimated. The row stays pending with this analysis.
 
