@@ -157,7 +157,8 @@ with no part in it. The findings below are numbered as in that review.
    * - R5
      - serious
      - One stab run took 30 minutes at ss_cold and timed out CI.
-     - Every bench run is kept under 10 minutes on one core, CI under 100 core-minutes.
+     - Every bench run is kept under 10 minutes on one core (stab 5 to 7 minutes a corner). CI took
+       192 core-minutes in the run of 086c12d, over the 100 allowed; listed in the pending items.
      - The CI time in the README.
    * - R6
      - serious

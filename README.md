@@ -97,7 +97,9 @@ Run the project's tests and the whole sign-off, as CI does:
 
 `make test` validates both configurations, runs the tests of `tools/tones.tcl`, prints
 `signoff/pending`, draws the integrator and runs `signoff run` on `signoff/nonet.toml` (the filter,
-kind models) and `signoff/integrator.toml` (the drawn cell, kind analog).
+kind models) and `signoff/integrator.toml` (the drawn cell, kind analog). On a clean clone of
+086c12d it took 28 minutes on 8 cores and 192 core-minutes, which is over the 100 core-minutes that
+a 2-core machine allows (see `signoff/pending`); every single bench run stays under 10 minutes.
 
 Two longer runs stay outside CI, and their results are recorded in `doc/notes/`:
 
