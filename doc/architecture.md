@@ -27,8 +27,8 @@ cross-connected triode lvt devices: 80 um from each source to a midpoint with th
 near input, and 40 um with the gates on the far input. Each source has its own tail (320 um,
 L = 0.5, 1 mA at tt). An lvt cascode (96 um) sits on each drain, with its gate on `vcasc`, so that
 the pair's output conductance does not damp the resonator. The loads are lvt PMOS (576 um, L = 1)
-on the node's CMFB line. At k = 1 and tt the unit gives 6.2 mS from 2 mA (gm_unit bench, in the run named in
-`doc/results.md`).
+on the node's CMFB line. At k = 1 and tt the unit gives 6.3 mS at 3.1 mS/mA (gm_unit bench in the
+clean-clone CI run of 086c12d).
 
 The range pin switches both the tail gate (to vss) and the load gate (to vdd) of a range-H unit, so
 that an idle unit adds neither current nor load noise.
@@ -87,5 +87,6 @@ kit's generators (233 by 419 um): the bank of 256 unit MIMs at the bottom with b
 middle columns and each bit's switch under its columns, the range-L and range-H units side by side
 above it, and the CMFB at the right. Its extraction shows the estimates were low at code 0: the
 switch terminals carry 2.8 fF a unit to ground and 2 fF a unit to the opposite terminal (the
-switch fingers), so the integrator alone runs 22 to 26% slower at code 0 than its schematic. The
-filter benches still use the schematic integrator; see `signoff/pending`.
+switch fingers), so the integrator alone runs 22 to 26% slower at code 0 than its schematic (runs
+named in `doc/notes/drawn-cell-code0.md`). The filter benches still use the schematic integrator;
+see `signoff/pending`.
