@@ -7,14 +7,21 @@
 vdd vdd 0 {vdd}
 
 * code and range pins, 1 kOhm source impedance
-vcode code 0 0
+* One source per bit: source stepping scales every source, and a single code source
+* walked the bank through the lower codes on the way, which failed at code 63.
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
 vrangesel rangesel 0 0
-bd0 d0s 0 v = {vdig} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
-bd1 d1s 0 v = {vdig} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-bd2 d2s 0 v = {vdig} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-bd3 d3s 0 v = {vdig} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-bd4 d4s 0 v = {vdig} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-bd5 d5s 0 v = {vdig} * floor((v(code) + 0.25) / 32)
+bd0 d0s 0 v = {vdig} * v(b0)
+bd1 d1s 0 v = {vdig} * v(b1)
+bd2 d2s 0 v = {vdig} * v(b2)
+bd3 d3s 0 v = {vdig} * v(b3)
+bd4 d4s 0 v = {vdig} * v(b4)
+bd5 d5s 0 v = {vdig} * v(b5)
 brange ranges 0 v = {vdig} * v(rangesel)
 rd0 d0s d0 1k
 rd1 d1s d1 1k
@@ -38,12 +45,15 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
+* Gmin stepping fails here, and true gmin stepping then takes about 1900 iterations. Source
+* stepping takes 500 to 700, and at ff_cold it converges in range H only with KLU.
+option klu gminsteps=0
 
 foreach channel 48 100 287
   if $channel > 120
-    alter vrangesel dc = 1
+    set range = 1
   else
-    alter vrangesel dc = 0
+    set range = 0
   end
   let tmp = $channel * 1e6
   set target = "$&tmp"
