@@ -45,9 +45,9 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
-* Gmin stepping fails here, and true gmin stepping then takes about 1900 iterations. Source
-* stepping takes 500 to 700, and at ff_cold it converges in range H only with KLU.
-option klu gminsteps=0
+* With KLU the operating point converges in gmin or source stepping at every corner, where the
+* default solver often fell back to the slow transient operating point.
+option klu
 
 foreach channel 48 100 287
   if $channel > 120

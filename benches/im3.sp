@@ -49,9 +49,10 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
-* Gmin stepping fails here, and true gmin stepping then takes about 1900 iterations; source
-* stepping takes 500 to 700. KLU makes the transient about 40% faster, with the same figures.
-option klu gminsteps=0
+* With KLU the operating point converges in gmin or source stepping at every corner, where the
+* default solver often fell back to the slow transient operating point. KLU also makes the
+* transient up to 40% faster, with the same figures.
+option klu
 set range = 0
 set target = 100e6
 

@@ -45,9 +45,10 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
-* Gmin stepping fails here, and true gmin stepping then takes about 1900 iterations; source
-* stepping takes 500 to 700. KLU would help the operating points but breaks .noise.
-option gminsteps=0
+* With KLU the operating point converges in gmin or source stepping at every corner, where the
+* default solver often fell back to the slow transient operating point. KLU breaks .noise, so the
+* noise analysis goes back to the default solver.
+option klu
 set range = 0
 set target = 100e6
 
@@ -56,10 +57,12 @@ set target = 100e6
 .control
 
   * output noise over the gain from the differential source voltage
+  option sparse
   noise v(outp, outn) vsp lin 3 99e6 101e6
   setplot previous
   let tmp = onoise_spectrum[1]
   set onoise = "$&tmp"
+  option klu
   ac lin 3 99e6 101e6
   let gain = mag(v(outp) - v(outn))
   let vn = 1e9 * $onoise / gain[1]

@@ -2,6 +2,20 @@
 * It needs $target (Hz), $range (0 or 1), the source vrangesel and the bit sources vb0 to vb5, and
 * leaves $code set and applied.
 .control
+if $?target = 0
+  echo "search: target is not set"
+  quit 1
+end
+if $?range = 0
+  echo "search: range is not set"
+  quit 1
+end
+if $range <> 0
+  if $range <> 1
+    echo "search: range $range is neither 0 nor 1"
+    quit 1
+  end
+end
 alter vrangesel dc = $range
 
 * peak frequency of every code measured so far, both ranges, 0 where not measured
@@ -13,7 +27,7 @@ if $?search_ready = 0
   set search_ready = 1
 end
 
-* bracket: lo peaks above the channel, hi at or below it; f0 falls as the code rises
+* bracket: lo peaks above the channel and hi at or below it, since f0 falls as the code rises
 * The end codes come first. Inside the bracket the next code is interpolated on 1/f0, which is close
 * to linear in the code, so a channel in reach takes about two more AC runs. After three runs that
 * move the same end, the bracket is halved instead.

@@ -26,22 +26,26 @@ not kept in the project.
 ## Later change
 The filter benches (ac, noise, im3, main) drive the code pins from one source per bit instead of
 one code source. Source stepping scales every source, so with a single code source the bank walked
-through all the lower codes while the supply came up. At code 63, and in range H at ff_cold, it
-failed, and the operating point fell back to the transient one, which took 20 to 30 s. That
-fallback was also less exact: at ff_cold it put adj16_100 0.07 dB away from an operating point
-solved to a reltol of 1e-5. With one source per bit, source stepping converges at every code in
-500 to 700 iterations, and the benches skip gmin stepping (`option gminsteps=0`), which failed at
-tt and ff_cold before true gmin stepping took about 1900 iterations. The ac, im3 and main benches
-also select KLU, without which source stepping failed in range H at ff_cold and which makes the
-transients about 40% faster. The noise bench keeps the default solver, because KLU breaks `.noise`.
+through all the lower codes while the supply came up, and at code 63, and in range H at ff_cold,
+source stepping failed. The operating point then fell back to the transient one, which took 20 to
+30 s each time and was less exact: at ff_cold it put adj16_100 0.07 dB away from an operating point
+solved to a reltol of 1e-5.
 
-Note that in range L the inner nodes of the idle range-H units have two DC solutions, because they
-are held by leakage alone. At tt sample 2 the pair sources sit at 0.89 or 0.86 V. Gmin stepping,
-and source stepping as the first analysis of a run, find the higher one; source stepping after
-another operating point in the same run can find the lower one. The figures move by up to 0.04 dB
-between the two (adj16_100 at tt sample 2), so a figure can depend slightly on the codes that the
-search visited before it.
+The same benches now select KLU. With it, every operating point of these benches converges in gmin
+stepping (dynamic at tt and ss_hot, true at ss_cold and on the mismatch samples) or, for about half
+of them at ff_cold, in source stepping, and none falls back to the transient one. KLU also makes the transients
+up to 40% faster with the same figures. The noise bench switches back to the default solver for
+the noise analysis itself, because KLU breaks `.noise`.
 
-Figures are from single-core runs of the ac bench at tt, ff_cold and tt sample 2 on 2026-12-20,
-and from development decks (operating points alone, and one code with reltol=1e-5), which are not
-kept in the project.
+Note that in range L the inner nodes of the idle range-H units have more than one DC solution,
+because they are held by leakage alone. At tt sample 2 the pair sources sit at 0.89 or 0.86 V, and
+the figures differ by up to 0.04 dB between the two (adj16_100). Gmin stepping finds the same one
+whatever was solved before, while source stepping that starts after another operating point of the
+same run can find the other. This is why we left gmin stepping in front of source stepping, although
+skipping it (`gminsteps=0`) halved the time of an operating point at tt: a figure would then depend
+on the codes that the search visited before it. At ss_cold source stepping alone failed as well, and
+the transient fallback moved adj16_100 by 0.2 dB.
+
+Figures are from single-core runs of the ac bench at the five corners and tt samples 1 and 2 on
+2026-12-20, and from development decks (operating points alone, and one code with reltol=1e-5),
+which are not kept in the project.
