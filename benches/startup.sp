@@ -58,7 +58,14 @@ foreach code 0 63
     alter @vdd[pwl] = [ 0 0 $ramp $supply ]
     let tend = $ramp + 2e-6
     let tstep = $ramp / 200
-    tran $&tstep $&tend 0 10n uic
+    * The slow ramp's step is capped at its own tstep (100 ns, 9 mV of supply) rather than at
+    * 10 ns, which cost 2000 points on a ramp whose truncation error already follows the bias
+    * starting.
+    let tmax = 10n
+    if tstep > tmax
+      let tmax = tstep
+    end
+    tran $&tstep $&tend 0 $&tmax uic
     let tfrom = $ramp + 1.5e-6
     meas tran iend avg i(vdd) from=$&tfrom to=$&tend
     let ratio = -iend / $started
