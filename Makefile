@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nonet.toml
 CONFIGS := signoff/nonet.toml signoff/integrator.toml
 
-.PHONY: all check signoff tests test main pending layout clean-layout crossed im3-budget clean
+.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget clean
 
 # The design is hand-written netlists; there is nothing to compile.
 all: check
@@ -12,7 +12,7 @@ all: check
 check:
 	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
-signoff: layout
+signoff: layout pex
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 tests:
@@ -22,7 +22,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: check tests pending layout signoff
+test: check tests pending layout pex signoff
 
 main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
@@ -31,11 +31,17 @@ main:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 
+# The integrator's extraction with its parallel fingers folded, which the filter benches simulate
+pex: layout
+	$(SIGNOFF) extract signoff/integrator.toml integrator
+	mkdir -p build/pex
+	tclsh tools/merge_fingers.tcl build/extracted/integrator.spice build/pex/integrator.spice
+
 clean-layout:
-	rm -rf build/layout
+	rm -rf build/layout build/extracted build/pex
 
 # Outside CI: block benches at the crossed corners, and the filter past the current budget at tt
-crossed:
+crossed: pex
 	$(SIGNOFF) sim benches/crossed.toml range gm_unit buffer cmfb startup --out build/crossed
 
 im3-budget:

@@ -29,13 +29,13 @@ rref tref 0 1k
 .control
 set num_threads=1
 op
-let sat1 = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-let sat2 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat3 = @m.xdut.xm16.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm16.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat4 = abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = @m.xdut.x.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+let sat2 = @m.xdut.x.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.x.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat3 = @m.xdut.x.xm16.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.x.xm16.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat4 = abs(@m.xdut.x.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin = 1000 * min(min(sat1, sat2), min(sat3, sat4))
 echo "sat_margin_mv = $&margin"
-let tmp = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm8.msky130_fd_pr__nfet_01v8[id]
+let tmp = @m.xdut.x.xm7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.x.xm8.msky130_fd_pr__nfet_01v8[id]
 set current = "$&tmp"
 destroy
 

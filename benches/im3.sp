@@ -61,15 +61,23 @@ set target = 100e6
 .control
 
   * saturation margins of every integrator's range-L unit, with the tones on
+  * The names are the extracted integrator's, where a folded device is named after its drain, gate
+  * and source. The cascodes come out with drain and source swapped, so each margin is taken as
+  * |vds| - |vdsat|.
+  set tails = ( xl_sa_l_gt_vss xl_sb_l_gt_vss )
+  set pairs = ( xl_cn_inp_l_sa xl_cp_inn_l_sb )
+  set cascodes = ( xl_cn_vcas_outn xl_cp_vcas_outp )
+  set loads = ( xoutn_l_gl_vdd xoutp_l_gl_vdd )
   foreach stage xa xb
     foreach position xi1 xi2
-      set unit = xdut.x.{$stage}.{$position}.xl
-      save @m.{$unit}.xm7.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-      save @m.{$unit}.xm8.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-      foreach device xm1 xm2 xm16 xm17
+      set unit = xdut.x.{$stage}.{$position}
+      foreach device $tails
+        save @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+      end
+      foreach device $pairs $cascodes
         save @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       end
-      foreach device xm9 xm10
+      foreach device $loads
         save @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
       end
     end
@@ -77,51 +85,38 @@ set target = 100e6
   save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an) v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn)
 
   * 1 us window after 0.2 us of settling
-  tran 100p 1.2u 0.2u 100p
+  * A 200 ps step is 50 points a period. Against 100 ps it moved im3 by 0.03 dB and the margins by
+  * 0.2 mV at tt, in half the time.
+  tran 200p 1.2u 0.2u 200p
   let vout = v(outp) - v(outn)
 
-  * smallest margin over the window, by device group
-  set worst_tail = 9
-  set worst_pair = 9
-  set worst_cascode = 9
-  set worst_load = 9
+  * smallest margin over the window, by device group: tail, pair, cascode, load
+  let worst = vector(4) * 0 + 9
   foreach stage xa xb
     foreach position xi1 xi2
-      set unit = xdut.x.{$stage}.{$position}.xl
-      foreach device xm7 xm8
-        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-        let low = vecmin(margin)
-        if low < $worst_tail
-          set worst_tail = "$&low"
-        end
+      set unit = xdut.x.{$stage}.{$position}
+      foreach device $tails
+        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+        let worst[0] = min(worst[0], vecmin(margin))
       end
-      foreach device xm1 xm2
-        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-        let low = vecmin(margin)
-        if low < $worst_pair
-          set worst_pair = "$&low"
-        end
+      foreach device $pairs
+        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+        let worst[1] = min(worst[1], vecmin(margin))
       end
-      foreach device xm16 xm17
-        let margin = @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-        let low = vecmin(margin)
-        if low < $worst_cascode
-          set worst_cascode = "$&low"
-        end
+      foreach device $cascodes
+        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+        let worst[2] = min(worst[2], vecmin(margin))
       end
-      foreach device xm9 xm10
+      foreach device $loads
         let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-        let low = vecmin(margin)
-        if low < $worst_load
-          set worst_load = "$&low"
-        end
+        let worst[3] = min(worst[3], vecmin(margin))
       end
     end
   end
-  let tail_mv = 1000 * $worst_tail
-  let pair_mv = 1000 * $worst_pair
-  let cascode_mv = 1000 * $worst_cascode
-  let load_mv = 1000 * $worst_load
+  let tail_mv = 1000 * worst[0]
+  let pair_mv = 1000 * worst[1]
+  let cascode_mv = 1000 * worst[2]
+  let load_mv = 1000 * worst[3]
   let sat_mv = min(min(tail_mv, pair_mv), min(cascode_mv, load_mv))
   echo "tail_margin_mv = $&tail_mv"
   echo "pair_margin_mv = $&pair_mv"

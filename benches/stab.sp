@@ -50,8 +50,8 @@ csense sense 0 1p
 * inner nodes of an idle range-H unit are held only by leakage. Range H's first operating point
 * is solved on range L's levels. The hints stay at or above the biquad level, except for
 * the bank bits' terminals (0 V when the bit is on), which nothing outside the bank reaches at DC;
-* without them every code but 0 falls back to gmin stepping at ss_cold and ff_cold. A renamed net
-* only draws a warning.
+* without them every code but 0 falls back to gmin stepping at ss_cold and ff_cold. They carry the
+* extracted integrator's net names (xb_xp0), and a renamed net would only draw a warning.
 .param hint_range=0 hint_a=1.18 hint_b=1.18 hint_f2a=1.08 hint_f3a=1.08 hint_f2b=1.07 hint_f3b=1.07
 + hint_vbna=0.72 hint_vbnb=0.73 hint_vbnc=0.77 hint_vcm=1.18 hint_vcas=1.44
 + hint_src_g1a=0.9 hint_drn_g1a=1.16 hint_src_g2a=0.84 hint_drn_g2a=1.11
@@ -70,22 +70,22 @@ csense sense 0 1p
 + v(xdut.x.xb.xg1h.mb)={hint_src_g1b} v(xdut.x.xb.xg1h.cn)={hint_drn_g1b} v(xdut.x.xb.xg1h.cp)={hint_drn_g1b}
 .nodeset v(xdut.x.xb.xg2h.sa)={hint_src_g2b} v(xdut.x.xb.xg2h.sb)={hint_src_g2b} v(xdut.x.xb.xg2h.ma)={hint_src_g2b}
 + v(xdut.x.xb.xg2h.mb)={hint_src_g2b} v(xdut.x.xb.xg2h.cn)={hint_drn_g2b} v(xdut.x.xb.xg2h.cp)={hint_drn_g2b}
-.nodeset v(xdut.x.xa.xi1.xb.xp0)=0 v(xdut.x.xa.xi1.xb.xp1)=0 v(xdut.x.xa.xi1.xb.xp2)=0
-+ v(xdut.x.xa.xi1.xb.xp3)=0 v(xdut.x.xa.xi1.xb.xp4)=0 v(xdut.x.xa.xi1.xb.xp5)=0
-+ v(xdut.x.xa.xi1.xb.xn0)=0 v(xdut.x.xa.xi1.xb.xn1)=0 v(xdut.x.xa.xi1.xb.xn2)=0
-+ v(xdut.x.xa.xi1.xb.xn3)=0 v(xdut.x.xa.xi1.xb.xn4)=0 v(xdut.x.xa.xi1.xb.xn5)=0
-.nodeset v(xdut.x.xa.xi2.xb.xp0)=0 v(xdut.x.xa.xi2.xb.xp1)=0 v(xdut.x.xa.xi2.xb.xp2)=0
-+ v(xdut.x.xa.xi2.xb.xp3)=0 v(xdut.x.xa.xi2.xb.xp4)=0 v(xdut.x.xa.xi2.xb.xp5)=0
-+ v(xdut.x.xa.xi2.xb.xn0)=0 v(xdut.x.xa.xi2.xb.xn1)=0 v(xdut.x.xa.xi2.xb.xn2)=0
-+ v(xdut.x.xa.xi2.xb.xn3)=0 v(xdut.x.xa.xi2.xb.xn4)=0 v(xdut.x.xa.xi2.xb.xn5)=0
-.nodeset v(xdut.x.xb.xi1.xb.xp0)=0 v(xdut.x.xb.xi1.xb.xp1)=0 v(xdut.x.xb.xi1.xb.xp2)=0
-+ v(xdut.x.xb.xi1.xb.xp3)=0 v(xdut.x.xb.xi1.xb.xp4)=0 v(xdut.x.xb.xi1.xb.xp5)=0
-+ v(xdut.x.xb.xi1.xb.xn0)=0 v(xdut.x.xb.xi1.xb.xn1)=0 v(xdut.x.xb.xi1.xb.xn2)=0
-+ v(xdut.x.xb.xi1.xb.xn3)=0 v(xdut.x.xb.xi1.xb.xn4)=0 v(xdut.x.xb.xi1.xb.xn5)=0
-.nodeset v(xdut.x.xb.xi2.xb.xp0)=0 v(xdut.x.xb.xi2.xb.xp1)=0 v(xdut.x.xb.xi2.xb.xp2)=0
-+ v(xdut.x.xb.xi2.xb.xp3)=0 v(xdut.x.xb.xi2.xb.xp4)=0 v(xdut.x.xb.xi2.xb.xp5)=0
-+ v(xdut.x.xb.xi2.xb.xn0)=0 v(xdut.x.xb.xi2.xb.xn1)=0 v(xdut.x.xb.xi2.xb.xn2)=0
-+ v(xdut.x.xb.xi2.xb.xn3)=0 v(xdut.x.xb.xi2.xb.xn4)=0 v(xdut.x.xb.xi2.xb.xn5)=0
+.nodeset v(xdut.x.xa.xi1.xb_xp0)=0 v(xdut.x.xa.xi1.xb_xp1)=0 v(xdut.x.xa.xi1.xb_xp2)=0
++ v(xdut.x.xa.xi1.xb_xp3)=0 v(xdut.x.xa.xi1.xb_xp4)=0 v(xdut.x.xa.xi1.xb_xp5)=0
++ v(xdut.x.xa.xi1.xb_xn0)=0 v(xdut.x.xa.xi1.xb_xn1)=0 v(xdut.x.xa.xi1.xb_xn2)=0
++ v(xdut.x.xa.xi1.xb_xn3)=0 v(xdut.x.xa.xi1.xb_xn4)=0 v(xdut.x.xa.xi1.xb_xn5)=0
+.nodeset v(xdut.x.xa.xi2.xb_xp0)=0 v(xdut.x.xa.xi2.xb_xp1)=0 v(xdut.x.xa.xi2.xb_xp2)=0
++ v(xdut.x.xa.xi2.xb_xp3)=0 v(xdut.x.xa.xi2.xb_xp4)=0 v(xdut.x.xa.xi2.xb_xp5)=0
++ v(xdut.x.xa.xi2.xb_xn0)=0 v(xdut.x.xa.xi2.xb_xn1)=0 v(xdut.x.xa.xi2.xb_xn2)=0
++ v(xdut.x.xa.xi2.xb_xn3)=0 v(xdut.x.xa.xi2.xb_xn4)=0 v(xdut.x.xa.xi2.xb_xn5)=0
+.nodeset v(xdut.x.xb.xi1.xb_xp0)=0 v(xdut.x.xb.xi1.xb_xp1)=0 v(xdut.x.xb.xi1.xb_xp2)=0
++ v(xdut.x.xb.xi1.xb_xp3)=0 v(xdut.x.xb.xi1.xb_xp4)=0 v(xdut.x.xb.xi1.xb_xp5)=0
++ v(xdut.x.xb.xi1.xb_xn0)=0 v(xdut.x.xb.xi1.xb_xn1)=0 v(xdut.x.xb.xi1.xb_xn2)=0
++ v(xdut.x.xb.xi1.xb_xn3)=0 v(xdut.x.xb.xi1.xb_xn4)=0 v(xdut.x.xb.xi1.xb_xn5)=0
+.nodeset v(xdut.x.xb.xi2.xb_xp0)=0 v(xdut.x.xb.xi2.xb_xp1)=0 v(xdut.x.xb.xi2.xb_xp2)=0
++ v(xdut.x.xb.xi2.xb_xp3)=0 v(xdut.x.xb.xi2.xb_xp4)=0 v(xdut.x.xb.xi2.xb_xp5)=0
++ v(xdut.x.xb.xi2.xb_xn0)=0 v(xdut.x.xb.xi2.xb_xn1)=0 v(xdut.x.xb.xi2.xb_xn2)=0
++ v(xdut.x.xb.xi2.xb_xn3)=0 v(xdut.x.xb.xi2.xb_xn4)=0 v(xdut.x.xb.xi2.xb_xn5)=0
 
 .save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an)
 + v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn)

@@ -1,16 +1,10 @@
 * cap_bank
 .subckt cap_bank p n d0 d1 d2 d3 d4 d5 vdd vss
 
-* fixed part
-* Floating between p and n, so it adds no common-mode load and needs a quarter of the
-* area of two grounded caps. Split with opposite plates so p and n see the same bottom plate.
-XCFP p n sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=1 m=1
-XCFN n p sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=1 m=1
-
 * bit 0
 XC0P p xp0 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=2 m=2
 XC0N n xn0 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=2 m=2
-XS0 xp0 d0 xn0 vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; Ron x Cb/2 about 6 ps, every bit the same
+XS0 xp0 d0 xn0 vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; Ron x Cb/2 about 6 ps for bits 0 to 3
 XD0P xp0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 80 kOhm, weak to keep the common-mode load low
 XD0N xn0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XU0P xp0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; an off bit's terminals follow the node, so this conductance damps it
@@ -46,7 +40,7 @@ XU3N xn3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 
 * bit 4
 XC4P p xp4 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=32 m=32
 XC4N n xn4 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=32 m=32
-XS4 xp4 d4 xn4 vss sky130_fd_pr__nfet_01v8 W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42
+XS4 xp4 d4 xn4 vss sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5   ; on from code 16 only, at a third of code 0's f0 or less
 XD4P xp4 d4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD4N xn4 d4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XU4P xp4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,27 +49,10 @@ XU4N xn4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 
 * bit 5
 XC5P p xp5 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=64 m=64
 XC5N n xn5 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mult=64 m=64
-XS5 xp5 d5 xn5 vss sky130_fd_pr__nfet_01v8 W=960 L=0.15 nf=192 ad=139.2 as=140.65 pd=1015.68 ps=1026.26
+XS5 xp5 d5 xn5 vss sky130_fd_pr__nfet_01v8 W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42   ; on from code 32 only, at a fifth; its junctions load every lower code
 XD5P xp5 d5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD5N xn5 d5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XU5P xp5 d5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XU5N xn5 d5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-* Bottom plates (met3) at about 4 fF a unit, on the switch terminals and on p and n for the
-* fixed part, and the terminal wiring across the interleaved array at 5 fF plus 1 fF a unit.
-CBF0 p vss 8f
-CBF1 n vss 8f
-CB0P xp0 vss 15f
-CB0N xn0 vss 15f
-CB1P xp1 vss 25f
-CB1N xn1 vss 25f
-CB2P xp2 vss 45f
-CB2N xn2 vss 45f
-CB3P xp3 vss 85f
-CB3N xn3 vss 85f
-CB4P xp4 vss 165f
-CB4N xn4 vss 165f
-CB5P xp5 vss 325f
-CB5N xn5 vss 325f
 .ends

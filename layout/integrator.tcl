@@ -55,14 +55,13 @@ set cmfb_device {
 
 # cap_bank unit (w, l), and for each bit the units a side (m) and the switch (W, L, nf)
 set bank_unit {10.7 10.7}
-set bank_fixed 1
 set bank_bit {
     0 {2 30 0.15 6}
     1 {4 60 0.15 12}
     2 {8 120 0.15 24}
     3 {16 240 0.15 48}
-    4 {32 480 0.15 96}
-    5 {64 960 0.15 192}
+    4 {32 240 0.15 48}
+    5 {64 480 0.15 96}
 }
 set bank_pull_down {0.42 8}
 set bank_pull_up {0.42 16}
@@ -72,7 +71,7 @@ set bank_pull_up {0.42 16}
 # for a little more switch resistance.
 set bank_switch_cover 40
 
-# Column pairs of the bank from left to right. The mixed pair holds bits 0 to 2 and the fixed part.
+# Column pairs of the bank from left to right. The mixed pair holds bits 0 to 2.
 set bank_rows 16
 set bank_order {5 4 5 3 mixed 5 4 5}
 
@@ -327,7 +326,7 @@ proc top_switches {centre strip_p strip_n switch_y pull_y code_y left width} {
 }
 
 proc cap_bank {} {
-    global bank_unit bank_fixed bank_bit bank_rows bank_order bank_switch_cover
+    global bank_unit bank_bit bank_rows bank_order bank_switch_cover
     lassign $bank_unit unit_w unit_l
     set geo [mim_geometry $unit_w $unit_l]
     set px [dict get $geo pitch_x]
@@ -355,12 +354,12 @@ proc cap_bank {} {
     set left -5.0
     set width [expr {$pair_count * 2 * $px}]
 
-    # mixed column, bottom up: bit 2, fixed part, bit 1, bit 0
+    # mixed column, bottom up: bits 2, 1 and 0
     set segment_y [dict create]
     set y 0.0
-    foreach part {2 fixed 1 0} {
+    foreach part {2 1 0} {
         dict set segment_y $part $y
-        set n [expr {$part eq "fixed" ? $bank_fixed : [lindex [dict get $bank_bit $part] 0]}]
+        set n [lindex [dict get $bank_bit $part] 0]
         set y [expr {$y + $n * $py + 1.2}]
     }
     set mixed_top [expr {$y - 1.2}]
@@ -401,8 +400,8 @@ proc cap_bank {} {
             set low $b
         } else {
             set centres {}
-            foreach part {2 fixed 1 0} {
-                set n [expr {$part eq "fixed" ? $bank_fixed : [lindex [dict get $bank_bit $part] 0]}]
+            foreach part {2 1 0} {
+                set n [lindex [dict get $bank_bit $part] 0]
                 mim_column $unit_w $unit_l $n $col_p [dict get $segment_y $part]
                 lappend centres {*}[mim_column $unit_w $unit_l $n $col_n [dict get $segment_y $part]]
             }
@@ -410,11 +409,6 @@ proc cap_bank {} {
             foreach col [list $col_p $col_n] {
                 rect metal4 [expr {$col + $centre - $top_half}] 1.0 [expr {$col + $centre + $top_half}] [expr {$mixed_top - 1.0}]
             }
-            # fixed part, bottom plates across to the other side's top plates
-            set fixed_bottom [dict get $segment_y fixed]
-            set fixed_top [expr {$fixed_bottom + $bank_fixed * $py}]
-            rect metal4 [expr {$strip_p - 0.26}] [expr {$fixed_bottom + 2.0}] [expr {$col_n + $centre - $top_half + 1.0}] [expr {$fixed_top - 2.0}]
-            rect metal4 [expr {$strip_n - 0.26}] [expr {$fixed_bottom + 2.0}] [expr {$col_n + $px + $centre - $top_half + 1.0}] [expr {$fixed_top - 2.0}]
             # bit 1 passes bit 0 on a lane beside the strip
             set b1_top [expr {[dict get $segment_y 1] + [lindex [dict get $bank_bit 1] 0] * $py - 0.6}]
             foreach x [list $strip_p $strip_n] {
@@ -496,7 +490,7 @@ proc cap_bank {} {
         set xs {}
         set j 0
         foreach bit $bank_order { if {$bit eq $b} { lappend xs [expr {(2 * $j + 1) * $px}] }; incr j }
-        foreach y $ys { hwire metal2 [expr {[lindex $xs 0] - 7.0}] [expr {[lindex $xs end] + 8.0}] $y 0.5 }
+        foreach y $ys { hwire metal2 [expr {[lindex $xs 0] - 7.0}] [expr {[lindex $xs end] + 13.0}] $y 0.5 }
     }
     dict for {b y} $code_y {
         hwire metal2 $left [expr {$width + 2.0}] $y 0.5

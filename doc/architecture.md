@@ -65,7 +65,10 @@ line rises.
 `cap_bank` has six binary bits of 10.7 um MIM units (2 units per side for bit 0), each bit a
 floating pair of MIMs around an NMOS switch. Weak pull-downs (W = 0.42, L = 8) turn on with the bit
 and weak pull-ups (L = 16) hold an off bit's terminals at vdd; an off bit's terminals follow the
-node, so the pull-ups' conductance damps it. The fixed part is 1 + 1 floating units.
+node, so the pull-ups' conductance damps it. Bits 0 to 3 have switches sized for about 6 ps of
+Ron x Cb/2; bits 4 and 5 are on only below a third and a fifth of code 0's f0, so their switches
+are half and a quarter of that size, which keeps their junctions off the node at code 0. There is
+no fixed part.
 
 `buffer` is an NMOS follower per side (400 um, L = 0.25) with its body on its source in its own
 p-well, sinking 1.0 mA per side from vbn_c into the mixer model (1 kOhm across, 0.5 pF per side).
@@ -80,13 +83,18 @@ common-mode loops at its sense input, and the loss bench holds the integrator in
 measure each node's conductance with and without the damping unit.
 
 ## Wire loads and the drawn cell
-Until a block is drawn its schematic carries estimated wire loads (capacitors named CW and CB):
-the MIM bottom plates at 4 fF a unit, the switch-terminal wiring, the cell's inner nets and the
-routes of the outputs over the bank. The integrator is drawn by `layout/integrator.tcl` from the
-kit's generators (233 by 419 um): the bank of 256 unit MIMs at the bottom with bits 5 and 4 in the
-middle columns and each bit's switch under its columns, the range-L and range-H units side by side
-above it, and the CMFB at the right. Its extraction shows the estimates were low at code 0: the
-switch terminals carry 2.8 fF a unit to ground and 2 fF a unit to the opposite terminal (the
-switch fingers), so the integrator alone runs 22 to 26% slower at code 0 than its schematic (runs
-named in `doc/notes/drawn-cell-code0.md`). The filter benches still use the schematic integrator;
-see `signoff/pending`.
+The integrator is drawn by `layout/integrator.tcl` from the kit's generators (233 by 419 um): the
+bank of 252 unit MIMs at the bottom with bits 5 and 4 in the middle columns and each bit's switch
+under its columns, the range-L and range-H units side by side above it, and the CMFB at the right.
+Every filter bench simulates its extraction in all four positions. `make pex` takes Magic's
+netlist from `signoff extract` and folds the parallel fingers and MIM units into one device each
+(`tools/merge_fingers.tcl`). That keeps every capacitor of the extraction; Magic's netlist with
+every finger apart gave the filter 16,600 equations against 2,550 on the schematic. With the folded
+netlist the start-up bench at tt ran in 159 s on one core against 116 s on the schematic (runs of
+2026-12-20 by hand, from the decks that `signoff sim` wrote).
+
+The integrator instantiates `gm_cell`, the transconductor's devices alone, because its extraction
+carries the wiring. Blocks that are still schematics carry estimated wire loads (capacitors named
+CW): `gm_unit` (the biquads' input and damping units) adds them on the cell's inner nets, and the
+bias block and the biquad on their own nets. The first extraction showed the schematic's
+estimates for the bank were low at code 0; the fix is in `doc/notes/drawn-cell-code0.md`.

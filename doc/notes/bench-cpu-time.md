@@ -68,9 +68,9 @@ The bank bits' terminals are nodes inside the cap bank, reached from outside onl
 MIM plates, so no hint at or above the biquad level can hold them. Stab keeps its nodesets on
 them. Without them every code but 0 falls back to gmin stepping at ss_cold and ff_cold (about
 2300 iterations instead of 30). Loss and cmfb do not place them, so their code-63 operating
-points still take gmin stepping at those corners, which is most of their time there. When the
-extracted integrator replaces the schematic, its nets are named `xb_xp0` rather than `xb.xp0`,
-and stab's bank nodesets will only draw warnings until they are renamed.
+points still take gmin stepping at those corners, which is most of their time there. Since the
+filter benches simulate the extracted integrator, stab's bank nodesets carry its net names
+(`xb_xp0` rather than `xb.xp0`).
 
 Figures are from `signoff sim` decks of the four benches run with ngspice on 2026-12-20, before
 and after the change.

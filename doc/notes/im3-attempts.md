@@ -45,7 +45,10 @@ ss_hot rose to 25.7 nV/rtHz.
 fifth as wide per k (`benches/im3_budget.patch`), about the same Gm at half the Gm/I. It gave
 -16.8 dBc, but the gain fell to 1.7 dB at 100 MHz because the doubled loads doubled the node
 losses; biquad B's peak swing fell to 106 mV. Most of the 6 dB comes from the smaller swing, not
-from the unit.
+from the unit. Run again after the bank lost its fixed part and its upper switches shrank (the
+variant is a schematic, so the integrator there has no wire loads), it gave -16.2 dBc, 1.8 dB of
+gain at 100 MHz, 29.8 nV/rtHz and 39.7 mA at tt (`make im3-budget`, 2026-12-20). The target exits
+non-zero, because the variant misses the gain, noise and current rows, as expected.
 
 ## Where it stands
 The landed design, whose vcasc line differs slightly from the starting point's, gives -9.97 dBc at
