@@ -47,6 +47,9 @@ XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+.include benches/hints.inc
+.include benches/hints_setup.inc
+
 .control
 set num_threads=1
 * With KLU the operating point converges in gmin or source stepping at every corner, where the
