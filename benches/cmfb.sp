@@ -7,21 +7,19 @@
 vdd vdd 0 {vdd}
 
 * code and range pins, 1 kOhm source impedance
-vcode code 0 0
+* One line sets every code bit, because the bench uses codes 0 and 63 only. A code source decoded
+* bit by bit walked the bank through the lower codes during source stepping, which failed at
+* code 63 at ff_cold.
+vall all 0 0
 vrangesel rangesel 0 0
-bd0 d0s 0 v = {vdig} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
-bd1 d1s 0 v = {vdig} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-bd2 d2s 0 v = {vdig} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-bd3 d3s 0 v = {vdig} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-bd4 d4s 0 v = {vdig} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-bd5 d5s 0 v = {vdig} * floor((v(code) + 0.25) / 32)
+bcode codes 0 v = {vdig} * v(all)
 brange ranges 0 v = {vdig} * v(rangesel)
-rd0 d0s d0 1k
-rd1 d1s d1 1k
-rd2 d2s d2 1k
-rd3 d3s d3 1k
-rd4 d4s d4 1k
-rd5 d5s d5 1k
+rd0 codes d0 1k
+rd1 codes d1 1k
+rd2 codes d2 1k
+rd3 codes d3 1k
+rd4 codes d4 1k
+rd5 codes d5 1k
 rrange ranges range 1k
 
 * 100 ohm differential source, with no signal: the loop injections are the only AC sources
@@ -56,8 +54,7 @@ vs3bn s3bn v3bn dc 0 ac 0
 * Without them every operating point of the filter falls back to gmin stepping, over 1000
 * iterations each. The levels come from a first operating point at range L, where the idle
 * range-H units are held only by leakage; range H converges directly with the same levels.
-* At ss_cold and ff_cold code 63 still takes gmin stepping, because the bank bits' terminals are
-* reached only inside the integrator, where we place no hints.
+* The bank bits' terminals take their hints from hints_bank_open.inc.
 .param hint_node=1.18 hint_f2a=1.08 hint_f3a=1.08 hint_f2b=1.07 hint_f3b=1.07
 + hint_vbna=0.72 hint_vbnb=0.73 hint_vbnc=0.77 hint_vcm=1.18 hint_vcas=1.44
 + hint_src_g1a=0.9 hint_drn_g1a=1.16 hint_src_g2a=0.84 hint_drn_g2a=1.11
@@ -75,6 +72,8 @@ vs3bn s3bn v3bn dc 0 ac 0
 + v(xdut.xb.xg1h.mb)={hint_src_g1b} v(xdut.xb.xg1h.cn)={hint_drn_g1b} v(xdut.xb.xg1h.cp)={hint_drn_g1b}
 .nodeset v(xdut.xb.xg2h.sa)={hint_src_g2b} v(xdut.xb.xg2h.sb)={hint_src_g2b} v(xdut.xb.xg2h.ma)={hint_src_g2b}
 + v(xdut.xb.xg2h.mb)={hint_src_g2b} v(xdut.xb.xg2h.cn)={hint_drn_g2b} v(xdut.xb.xg2h.cp)={hint_drn_g2b}
+
+.include benches/hints_bank_open.inc
 
 .save v(v2ap) v(v2an) v(s2ap) v(s2an) v(v3ap) v(v3an) v(s3ap) v(s3an)
 .save v(v2bp) v(v2bn) v(s2bp) v(s2bn) v(v3bp) v(v3bn) v(s3bp) v(s3bn)
@@ -135,7 +134,8 @@ foreach lp 2a 3a 2b 3b
   foreach sel 0 1
     alter vrangesel dc = $sel
     foreach code 0 63
-      alter vcode dc = $code
+      let level = $code / 63
+      alter vall dc = $&level
       ac dec 50 1e3 2e9
 
       * return ratio of the common mode; positive at low frequency for negative feedback

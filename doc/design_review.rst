@@ -83,9 +83,9 @@ signoff configuration ``signoff/nonet.toml``.
    * - C2
      - serious
      - No bench uses the extracted integrator, so the extracted rows pass on schematics.
-     - Not built yet. The range and ac benches will include the extracted cell in every position
-       once it is drawn.
-     - Pending: drawn integrator.
+     - Every filter bench simulates the drawn integrator's extraction in all four positions
+       (``make pex``, with the parallel fingers folded). Range H reaches 339 MHz at ss_hot on it.
+     - Rows range_l_low to range_h_high, rej3_48 to rej3_287, and every other filter row.
    * - C3
      - serious
      - The noise budget counted only biquad A's resonator cells; the full sum is about
@@ -157,8 +157,10 @@ with no part in it. The findings below are numbered as in that review.
    * - R5
      - serious
      - One stab run took 30 minutes at ss_cold and timed out CI.
-     - Every bench run is kept under 10 minutes on one core (stab 5 to 7 minutes a corner). CI took
-       192 core-minutes in the run of 086c12d, over the 100 allowed; listed in the pending items.
+     - Every bench run is kept under 10 minutes on one core (stab 6 to 8 minutes a corner). The
+       operating points take hints, the code search measures each code once and interpolates on
+       1/f0, and the IM3 transient takes a 200 ps step. CI fell from 192 core-minutes (086c12d) to
+       the figure in the README, still over the 100 allowed; listed in the pending items.
      - The CI time in the README.
    * - R6
      - serious
@@ -169,10 +171,12 @@ with no part in it. The findings below are numbered as in that review.
    * - R7
      - serious
      - MIM bottom plates, switch terminals and inner nets had no estimated capacitance.
-     - Estimates added, and range H reaches 326 MHz at ss_hot on the schematic (CI run of fc371a6). The drawn cell
-       shows the estimates were low at code 0 (see the architecture notes); the benches on the
-       extracted cell are pending.
-     - Rows range_h_high and range_h_high_drawn_margin; pending extracted_every_position.
+     - Estimates added, and range H reached 326 MHz at ss_hot on the schematic (CI run of
+       fc371a6). The drawn cell showed them low at code 0; bits 4 and 5 got smaller switches and
+       the fixed part went, and range H now reaches 339 MHz at ss_hot on the extracted cell
+       (``doc/notes/drawn-cell-code0.md``). Blocks still drawn only as schematics keep their
+       estimates.
+     - Rows range_h_high and range_h_high_drawn_margin; integrator row node_c_code0.
    * - R8
      - serious
      - With the first cut's losses a Q of 5 at tt became 3.7 at ss_hot.

@@ -74,3 +74,10 @@ filter benches simulate the extracted integrator, stab's bank nodesets carry its
 
 Figures are from `signoff sim` decks of the four benches run with ngspice on 2026-12-20, before
 and after the change.
+
+## The filter benches
+The ac, noise and im3 benches now share the hints (see `doc/notes/op-convergence.md`). In the CI
+run of e96bee9 their operating points took most of their time: ac ran 17.5 core-minutes over its
+15 runs, 2.3 minutes at ff_cold alone. With the hints the ac bench at tt, ss_cold and ff_cold took
+73 CPU seconds together against 5.3 minutes in that run. The main bench keeps none, because its
+power-up transient would start from the hinted levels.

@@ -49,3 +49,23 @@ the transient fallback moved adj16_100 by 0.2 dB.
 Figures are from single-core runs of the ac bench at the five corners and tt samples 1 and 2 on
 2026-12-20, and from development decks (operating points alone, and one code with reltol=1e-5),
 which are not kept in the project.
+
+## Shared hints
+The ac, noise and im3 benches now take operating-point hints as stab, loss and cmfb do
+(`benches/hints.inc`, `benches/hints_setup.inc`): a first operating point at range L, code 0, its
+levels copied into nodesets on the filter nodes, the CMFB lines, the bias lines, the idle
+range-H units' inner nodes and the bank terminals, and one `reset`. Every later operating point
+then converges in a few tens of iterations. Against the CI run of e96bee9, the ac figures agree
+to 0.001 dB at tt and ff_cold, im3 is unchanged at tt and ss_cold and 0.014 dB away at ff_cold,
+and the noise at tt is unchanged. At ss_cold the 100 MHz channel lands on the other DC solution
+of the idle units: adj16_100 moved from 12.71 to 12.94 dB, gain_100 by 0.008 dB and the noise
+from 14.62 to 14.53 nV/rtHz. The run at ss_hot and ff_hot is the CI run named in
+`doc/results.md`.
+
+The main bench keeps no hints. Its transient starts from power-up with `uic`, and ngspice then
+starts from the nodesets' levels rather than from 0 V: at ff_cold the rejection came out 48.05 dB
+with the hints and 47.32 dB without them, which is the bench's own power-up figure.
+
+Figures are from `signoff sim` runs of the ac bench at tt, ss_cold and ff_cold, of im3 and noise
+at tt, ss_cold and ff_cold and of main at ff_cold on 2026-12-20, against the clean-clone CI run of
+e96bee9.
