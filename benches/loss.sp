@@ -56,69 +56,15 @@ iv2bn 0 v2bn dc 0 ac 0
 iv3bp 0 v3bp dc 0 ac 0
 iv3bn 0 v3bn dc 0 ac 0
 
-* operating-point hints
-* Without them every operating point of the filter falls back to gmin stepping, over 1000
-* iterations each. The levels come from a first operating point at range L, where the idle
-* range-H units are held only by leakage; range H converges directly with the same levels.
-* The bank bits' terminals take their hints from hints_bank_open.inc.
-.param hint_node=1.18 hint_f2a=1.08 hint_f3a=1.08 hint_f2b=1.07 hint_f3b=1.07
-+ hint_vbna=0.72 hint_vbnb=0.73 hint_vbnc=0.77 hint_vcm=1.18 hint_vcas=1.44
-+ hint_src_g1a=0.9 hint_drn_g1a=1.16 hint_src_g2a=0.84 hint_drn_g2a=1.11
-+ hint_src_g1b=0.86 hint_drn_g1b=1.14 hint_src_g2b=0.83 hint_drn_g2b=1.11
-.nodeset v(v2ap)={hint_node} v(v2an)={hint_node} v(v3ap)={hint_node} v(v3an)={hint_node}
-+ v(v2bp)={hint_node} v(v2bn)={hint_node} v(v3bp)={hint_node} v(v3bn)={hint_node}
-.nodeset v(xdut.xa.f2)={hint_f2a} v(xdut.xa.f3)={hint_f3a} v(xdut.xb.f2)={hint_f2b} v(xdut.xb.f3)={hint_f3b}
-.nodeset v(xdut.vbna)={hint_vbna} v(xdut.vbnb)={hint_vbnb} v(xdut.vbnc)={hint_vbnc}
-+ v(xdut.vcm)={hint_vcm} v(xdut.vcas)={hint_vcas}
-.nodeset v(xdut.xa.xg1h.sa)={hint_src_g1a} v(xdut.xa.xg1h.sb)={hint_src_g1a} v(xdut.xa.xg1h.ma)={hint_src_g1a}
-+ v(xdut.xa.xg1h.mb)={hint_src_g1a} v(xdut.xa.xg1h.cn)={hint_drn_g1a} v(xdut.xa.xg1h.cp)={hint_drn_g1a}
-.nodeset v(xdut.xa.xg2h.sa)={hint_src_g2a} v(xdut.xa.xg2h.sb)={hint_src_g2a} v(xdut.xa.xg2h.ma)={hint_src_g2a}
-+ v(xdut.xa.xg2h.mb)={hint_src_g2a} v(xdut.xa.xg2h.cn)={hint_drn_g2a} v(xdut.xa.xg2h.cp)={hint_drn_g2a}
-.nodeset v(xdut.xb.xg1h.sa)={hint_src_g1b} v(xdut.xb.xg1h.sb)={hint_src_g1b} v(xdut.xb.xg1h.ma)={hint_src_g1b}
-+ v(xdut.xb.xg1h.mb)={hint_src_g1b} v(xdut.xb.xg1h.cn)={hint_drn_g1b} v(xdut.xb.xg1h.cp)={hint_drn_g1b}
-.nodeset v(xdut.xb.xg2h.sa)={hint_src_g2b} v(xdut.xb.xg2h.sb)={hint_src_g2b} v(xdut.xb.xg2h.ma)={hint_src_g2b}
-+ v(xdut.xb.xg2h.mb)={hint_src_g2b} v(xdut.xb.xg2h.cn)={hint_drn_g2b} v(xdut.xb.xg2h.cp)={hint_drn_g2b}
-
-.include benches/hints_bank_open.inc
+.include benches/hints_open.inc
 
 .save v(v2ap) v(v2an) v(v3ap) v(v3an) v(v2bp) v(v2bn) v(v3bp) v(v3bn)
-.save v(xdut.xa.f2) v(xdut.xa.f3) v(xdut.xb.f2) v(xdut.xb.f3)
-.save v(xdut.vbna) v(xdut.vbnb) v(xdut.vbnc) v(xdut.vcm) v(xdut.vcas)
-.save v(xdut.xa.xg1h.sa) v(xdut.xa.xg1h.cn) v(xdut.xa.xg2h.sa) v(xdut.xa.xg2h.cn)
-.save v(xdut.xb.xg1h.sa) v(xdut.xb.xg1h.cn) v(xdut.xb.xg2h.sa) v(xdut.xb.xg2h.cn)
+
+.include benches/hints_open_setup.inc
 
 .control
 set num_threads=1
 set worst = 0
-
-* hint levels, then the deck re-read with them
-option klu itl1=300
-op
-if v(xdut.vbna) < 0.2
-  echo "loss: the first operating point has the bias off (vbna $&v(xdut.vbna) V)"
-  quit 1
-end
-alterparam hint_node = $&v(v2ap)
-alterparam hint_f2a = $&v(xdut.xa.f2)
-alterparam hint_f3a = $&v(xdut.xa.f3)
-alterparam hint_f2b = $&v(xdut.xb.f2)
-alterparam hint_f3b = $&v(xdut.xb.f3)
-alterparam hint_vbna = $&v(xdut.vbna)
-alterparam hint_vbnb = $&v(xdut.vbnb)
-alterparam hint_vbnc = $&v(xdut.vbnc)
-alterparam hint_vcm = $&v(xdut.vcm)
-alterparam hint_vcas = $&v(xdut.vcas)
-alterparam hint_src_g1a = $&v(xdut.xa.xg1h.sa)
-alterparam hint_drn_g1a = $&v(xdut.xa.xg1h.cn)
-alterparam hint_src_g2a = $&v(xdut.xa.xg2h.sa)
-alterparam hint_drn_g2a = $&v(xdut.xa.xg2h.cn)
-alterparam hint_src_g1b = $&v(xdut.xb.xg1h.sa)
-alterparam hint_drn_g1b = $&v(xdut.xb.xg1h.cn)
-alterparam hint_src_g2b = $&v(xdut.xb.xg2h.sa)
-alterparam hint_drn_g2b = $&v(xdut.xb.xg2h.cn)
-reset
-destroy all
-option klu itl1=300
 
 * conductance of one side at 1 MHz, from a differential test current of 1 A
 foreach stage a b

@@ -157,10 +157,10 @@ with no part in it. The findings below are numbered as in that review.
    * - R5
      - serious
      - One stab run took 30 minutes at ss_cold and timed out CI.
-     - Every bench run is kept under 10 minutes on one core (stab 6 to 8 minutes a corner). The
+     - Every bench run is kept under 10 minutes on one core (stab 5 to 7 minutes a corner). The
        operating points take hints, the code search measures each code once and interpolates on
        1/f0, and the IM3 transient takes a 200 ps step. CI fell from 192 core-minutes (086c12d) to
-       the figure in the README, still over the 100 allowed; listed in the pending items.
+       79 (9dcd942), with the extracted integrator in every position.
      - The CI time in the README.
    * - R6
      - serious

@@ -67,10 +67,8 @@ CPU minutes at these four corners, against 49 before.
 The bank bits' terminals are nodes inside the cap bank, reached from outside only through the
 MIM plates, so no hint at or above the biquad level can hold them. Stab keeps its nodesets on
 them. Without them every code but 0 falls back to gmin stepping at ss_cold and ff_cold (about
-2300 iterations instead of 30). Loss and cmfb do not place them, so their code-63 operating
-points still take gmin stepping at those corners, which is most of their time there. Since the
-filter benches simulate the extracted integrator, stab's bank nodesets carry its net names
-(`xb_xp0` rather than `xb.xp0`).
+2300 iterations instead of 30). Since the filter benches simulate the extracted integrator, the
+bank nodesets carry its net names (`xb_xp0` rather than `xb.xp0`).
 
 Figures are from `signoff sim` decks of the four benches run with ngspice on 2026-12-20, before
 and after the change.
@@ -81,3 +79,14 @@ run of e96bee9 their operating points took most of their time: ac ran 17.5 core-
 15 runs, 2.3 minutes at ff_cold alone. With the hints the ac bench at tt, ss_cold and ff_cold took
 73 CPU seconds together against 5.3 minutes in that run. The main bench keeps none, because its
 power-up transient would start from the hinted levels.
+
+Loss and cmfb then got the bank nodesets too, on the paths of `nonet_open`, and their shared
+hints moved into `benches/hints_open.inc` and `benches/hints_open_setup.inc`. They also got one
+line for every code bit in place of a code decoded bit by bit, which had
+walked the bank through the lower codes during source stepping. No operating point of theirs
+falls back to the transient one any more. Their time fell at ss_cold from 2.2 to 0.3 minutes
+(loss) and from 1.2 to 0.3 (cmfb), and at ff_cold from 4.9 to 2.8 and from 3.3 to 1.5, where
+range H still takes gmin stepping on range L's levels. Every figure agrees with the CI run of
+fc1dc71 to 0.004 points (node loss) and 0.004 degrees (CMFB margin). The times are wall minutes
+of `signoff sim` runs at three corners at once on 2026-12-20, against the same runs inside that
+CI run.

@@ -40,3 +40,21 @@ node 3.
 Figures are from `signoff sim benches/crossed.toml range gm_unit buffer cmfb startup` on
 2026-12-20 with the design of commit d73a155, and the start-up figure at ff_cold_high_passives from
 a rerun of that bench after its fix.
+
+## Rerun on the drawn integrator
+`make crossed` was run again once the filter benches simulated the extracted integrator (the bank
+with smaller upper switches and no fixed part, range H's damping unit at 1.1 k2), on the design of
+commit 9dcd942 on 2026-12-20.
+
+| Bench | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
+|---|---|---|---|---|
+| range: fl_min, fl_max, fh_min, fh_max (MHz) | 26.7, 224, 50.7, 422 | 33.5, 233, 63.5, 438 | 32.5, 219, 61.4, 409 | 27.6, 237, 52.5, 447 |
+| range: peak gain at codes 0 and 63 (dB) | 8.9 to 11.5 | -0.3 to 1.3 | -9.5 to -8.8 | 7.8 to 10.0 |
+| gm_unit: Gm (mS), IM3 (dBc), margin (mV) | 6.19, -28.0, 177 | 6.18, -38.7, 115 | 5.95, -43.1, 74 | 6.45, -25.6, 195 |
+| buffer gain (dB) | -1.12 | -1.09 | -1.01 | -1.17 |
+| cmfb: worst margin (deg), loop | 77.1, 3a | 42.5, 3b range L code 63 | 67.4, 3b range L code 63 | 77.0, 3a |
+| startup ratio | 1.008 | 0.995 | 1.003 | 1.007 |
+
+The gain still collapses with low passives at 105 C and 1.62 V. Biquad B's node-3 loop has
+42.5 degrees at ff_hot_low_supply, better than before, and 67.4 at ss_hot_low_passives, which now
+meets the 60 degrees. Both items stay in `signoff/pending`.

@@ -51,8 +51,9 @@ gain at 100 MHz, 29.8 nV/rtHz and 39.7 mA at tt (`make im3-budget`, 2026-12-20).
 non-zero, because the variant misses the gain, noise and current rows, as expected.
 
 ## Where it stands
-The landed design, whose vcasc line differs slightly from the starting point's, gives -9.97 dBc at
-ss_cold and -10.5 at tt (`doc/results.md`). The best figure at all is -11.2 dBc at the worst
+The landed design, whose vcasc line differs slightly from the starting point's, gave -9.97 dBc at
+ss_cold and -10.5 at tt on the schematic, and gives -9.74 and -10.86 with the integrator extracted
+(CI run of 9dcd942, `doc/results.md`). The best figure at all is -11.2 dBc at the worst
 corner (attempt 1, which fails the noise row). The unit, not the current,
 is the limit: a linear degeneration would give about 9 dB, and the rest would still need the
 current that the plan estimated. The row stays pending with this analysis.
