@@ -124,3 +124,7 @@ units, the bias block and the buffer are schematics with estimated wire loads, a
 p-well junction is an ideal capacitor. Outside the locked corners the filter loses its gain with
 low poly at 105 C and 1.62 V. The bench logic inside the decks (code search, ringing count,
 loop-gain crossover, start-up ratio, margins) has no tests of its own; only `tools/tones.tcl` has.
+`signoff sim --schematic` does not run on `signoff/nonet.toml`: the schematics of the integrator
+and of `gm_unit` both bring `gm_cell`, and ngspice fails on the second definition of a
+subcircuit with parameters. `make im3-budget` runs its schematic variant without the drawn cell
+instead.
