@@ -7,6 +7,7 @@
 vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 
 * code and range pins, 1 kOhm source impedance
+* As in code_pins.inc, but the pins follow the supply ramp.
 * One source per bit: source stepping scales every source, and a single code source
 * walked the bank through the lower codes on the way, which failed at code 63.
 vb0 b0 0 0

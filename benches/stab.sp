@@ -55,6 +55,8 @@ set bad = 0
 foreach sel 0 1
 
   * hint levels of this range, then the deck re-read with them
+  * This repeats hints_setup.inc per range, because an include can't sit inside a loop and
+  * range H's units need their own levels here.
   option klu noinit itl1=300
   alter vrangesel dc = $sel
   op
