@@ -160,7 +160,7 @@ with no part in it. The findings below are numbered as in that review.
      - Every bench run is kept under 10 minutes on one core (stab 5 to 7 minutes a corner). The
        operating points take hints, the code search measures each code once and interpolates on
        1/f0, and the IM3 transient takes a 200 ps step. CI fell from 192 core-minutes (086c12d) to
-       79 (9dcd942) and 84 (43dd23f), with the extracted integrator in every position.
+       74 (b15e0b8), with the extracted integrator in every position.
      - The CI time in the README.
    * - R6
      - serious

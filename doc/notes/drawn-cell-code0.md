@@ -26,6 +26,11 @@ each switch's Q above about 70 at the highest frequency where its bit is on (bit
 ff_cold). The fixed part (1 + 1 floating units, 0.9 pF a side) was dropped, because range L's
 low end has room for it.
 
+The smaller switches first failed LVS: the metal2 lines that join a bit's column pairs under the
+switches ended 8 um right of the last pair's centre, and the narrower switches put their drops
+beyond that, so bit 5's last pair and both halves of bit 4 stood alone. The lines now run 13 um
+past the last pair.
+
 | Output node, range H, one side | code 0, tt | code 0, ss_hot |
 |---|---|---|
 | Schematic with estimated wire loads, before | 3.78 pF | 4.13 pF |
