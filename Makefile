@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nonet.toml
 CONFIGS := signoff/nonet.toml signoff/integrator.toml
 
-.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget clean
+.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget logic flow model-params records datasheet clean
 
 # The design is hand-written netlists; there is nothing to compile.
 all: check
@@ -50,6 +50,25 @@ im3-budget:
 	cp -r design benches signoff tools build/im3_budget/
 	cd build/im3_budget && patch -p1 < benches/im3_budget.patch
 	cd build/im3_budget && $(SIGNOFF) sim signoff/nonet.toml im3 ac noise idd --corner tt --samples 0 --out ../im3_budget_runs
+
+# Search logic benches in Icarus, and the logic through the stock OpenROAD flow
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+# Outside CI: the model's parameters at every corner, for the logic bench and the long records
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-params: pex
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model-params/$$corner || exit 1; \
+		tclsh tools/model_params.tcl build/model-params/$$corner/spec/model/$$corner/model_params.txt tests/cases/model_$$corner.txt || exit 1; \
+	done
+
+# Outside CI: every code's response and the search over every channel, on the model
+records:
+	tclsh tools/model_records.tcl tests/cases build/records doc/records
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@
 module logic_tb;
 
   // requirements
-  localparam real SETTLE_NS  = 6000.0;
+  localparam real SETTLE_NS  = 12000.0;
   localparam int  FLOOR_WORD = 8;
   localparam int  DROP_WORD  = 4;
 
@@ -16,12 +16,12 @@ module logic_tb;
   localparam real MUTED_GAIN = 0.1;
 
   // limits by count
-  localparam int SEARCH_CYCLES = 40000;
-  localparam int RUN_CYCLES    = 1000000;
+  localparam int SEARCH_CYCLES = 60000;
+  localparam int RUN_CYCLES    = 2000000;
   localparam int STALL_CYCLES  = 1400;
 
   // The reference model gets this long after each code change, well past the bank's settling.
-  localparam real REFERENCE_SETTLE_NS = 10000.0;
+  localparam real REFERENCE_SETTLE_NS = 30000.0;
 
   logic clk = 1'b0;
   always #25 clk = ~clk;

@@ -48,5 +48,17 @@ set target = 100e6
   let vn = 1e9 * $onoise / gain[1]
   echo "vn_100_nv = $&vn"
   echo "code_100 = $code"
+  destroy all
+
+  * input noise against frequency at the same code, for the datasheet
+  option sparse
+  noise v(outp, outn) vsp dec 20 40e6 250e6
+  setplot previous
+  set spectrum_plot = $curplot
+  option klu
+  ac dec 20 40e6 250e6
+  let vn_spectrum = 1e9 * {$spectrum_plot}.onoise_spectrum / mag(v(outp) - v(outn))
+  set wr_singlescale
+  wrdata noise_spectrum.txt vn_spectrum
 .endc
 .end

@@ -9,7 +9,7 @@
 // edge_flag when a walk runs off the bank, or back on the old code with error when the peak stays
 // at FLOOR_WORD or the detector times out, and hold done and the flags until the next start.
 module tune_search #(
-  parameter int         SETTLE_CYCLES  = 120,
+  parameter int         SETTLE_CYCLES  = 240,
   parameter int         TIMEOUT_CYCLES = 1000,
   parameter logic [7:0] FLOOR_WORD     = 8'd8,
   parameter logic [7:0] DROP_WORD      = 8'd4

@@ -1,0 +1,134 @@
+// model_records_tb: long records on the filter model, one corner a run
+// +record=family writes every code's response, centre and third-harmonic rejection;
+// +record=sweep searches every channel from 48 to 287 MHz in 1 MHz steps.
+`timescale 1ns/1ps
+
+module model_records_tb;
+
+  localparam real TONE_V = 0.02;
+  localparam int SEARCH_CYCLES = 60000;
+  localparam int FAMILY_POINTS = 241;
+
+  // search, detector and filter model, as in the model bench
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic [7:0] det_word;
+  logic det_valid, det_fresh, det_start;
+  logic [5:0] search_code;
+  logic lna_mute, tone_en, busy, done, edge_flag, error;
+  logic [5:0] code;
+  logic range;
+  logic searching = 1'b0;
+  logic [5:0] fixed_code;
+  real f1_hz, a1_v, f2_hz, a2_v, p_out;
+
+  always #25 clk = ~clk;
+
+  tune_search search (.clk(clk), .rst_n(rst_n), .start(start), .det_word(det_word),
+                      .det_valid(det_valid), .det_fresh(det_fresh), .det_start(det_start),
+                      .code(search_code), .lna_mute(lna_mute), .tone_en(tone_en), .busy(busy),
+                      .done(done), .edge_flag(edge_flag), .error(error));
+
+  rssi_detector detector (.clk(clk), .rst_n(rst_n), .p_in(p_out), .start(det_start),
+                          .word(det_word), .valid(det_valid), .fresh(det_fresh));
+
+  assign code = searching ? search_code : fixed_code;
+  assign a1_v = (searching && tone_en) ? TONE_V : 0.0;
+
+  nonet_model filter (.code(code), .range(range), .f1_hz(f1_hz), .a1_v(a1_v),
+                      .f2_hz(f2_hz), .a2_v(a2_v), .p_out(p_out));
+
+  real centres [0:127];
+  string record, out;
+  integer fd, high, value, point, channel, best, cycles, landed;
+  real f, f0, distance, nearest;
+
+  // centre of every code in both ranges, searched from the previous code's centre
+  task automatic find_centres;
+    real guess;
+    for (high = 0; high < 2; high++) begin
+      guess = high ? 400e6 : 200e6;
+      for (value = 0; value < 64; value++) begin
+        filter.set_code(value[5:0], high[0]);
+        f0 = filter.centre(guess);
+        if (f0 == 0.0) f0 = filter.centre(guess / 1.5);
+        if (f0 == 0.0) $fatal(1, "model_records_tb: no centre at range %0d, code %0d", high, value);
+        centres[64 * high + value] = f0;
+        guess = f0;
+      end
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("record=%s", record)) $fatal(1, "model_records_tb: no +record=family|sweep");
+    if (!$value$plusargs("out=%s", out)) $fatal(1, "model_records_tb: no +out=FILE");
+    fixed_code = 0;
+    range = 0;
+    f1_hz = 100e6;
+    f2_hz = 300e6;
+    a2_v = 0.0;
+    #1;
+    find_centres();
+    fd = $fopen(out, "w");
+    if (fd == 0) $fatal(1, "model_records_tb: can't write %s", out);
+
+    if (record == "family") begin
+      // range, code, centre, rejection at 3 f0, then the gain from 20 MHz to 1 GHz
+      $fwrite(fd, "range,code,f0_mhz,rej3_db");
+      for (point = 0; point < FAMILY_POINTS; point++)
+        $fwrite(fd, ",%.4f", 20.0 * $pow(50.0, point / (FAMILY_POINTS - 1.0)));
+      $fwrite(fd, "\n");
+      for (high = 0; high < 2; high++)
+        for (value = 0; value < 64; value++) begin
+          filter.set_code(value[5:0], high[0]);
+          f0 = centres[64 * high + value];
+          $fwrite(fd, "%0d,%0d,%.4f,%.3f", high, value, f0 / 1e6,
+                  filter.gain_db(f0) - filter.gain_db(3.0 * f0));
+          for (point = 0; point < FAMILY_POINTS; point++)
+            $fwrite(fd, ",%.3f", filter.gain_db(20e6 * $pow(50.0, point / (FAMILY_POINTS - 1.0))));
+          $fwrite(fd, "\n");
+        end
+    end else if (record == "sweep") begin
+      // channel, range, landed code, edge flag, nearest centre's code, its centre
+      $fwrite(fd, "channel_mhz,range,code,edge_flag,nearest_code,nearest_f0_mhz\n");
+      repeat (4) @(posedge clk);
+      rst_n = 1'b1;
+      searching = 1'b1;
+      for (channel = 48; channel <= 287; channel++) begin
+        range = channel > 120;
+        f1_hz = channel * 1e6;
+        f2_hz = 3.0 * f1_hz;
+        best = 0;
+        nearest = 1e9;
+        for (value = 0; value < 64; value++) begin
+          distance = $ln(centres[64 * range + value] / f1_hz);
+          if (distance < 0.0) distance = -distance;
+          if (distance < nearest) begin
+            nearest = distance;
+            best = value;
+          end
+        end
+        repeat (2) @(posedge clk);
+        start <= 1'b1;
+        @(posedge clk);
+        start <= 1'b0;
+        @(negedge clk);
+        cycles = 0;
+        while (!done && cycles < SEARCH_CYCLES) begin
+          @(posedge clk);
+          cycles++;
+        end
+        if (!done) $fatal(1, "model_records_tb: the search for %0d MHz did not end", channel);
+        landed = error ? -1 : search_code;
+        $fwrite(fd, "%0d,%0d,%0d,%0d,%0d,%.4f\n", channel, range, landed, edge_flag, best,
+                centres[64 * range + best] / 1e6);
+      end
+    end else begin
+      $fatal(1, "model_records_tb: unknown record %s", record);
+    end
+    $fclose(fd);
+    $finish;
+  end
+
+endmodule
