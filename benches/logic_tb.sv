@@ -243,20 +243,19 @@ module logic_tb;
     antenna_third_v  = third_v;
   endtask
 
-  // code whose output power at the tone is highest, every code settled
+  // code whose gain at the tone is highest, every code settled
+  // The reference instance's bank is set directly, so that no time passes.
   task automatic best_code(input real hz, input logic use_range, output int best);
-    real best_p;
+    real best_gain, gain;
 
-    reference_hz    = hz;
-    reference_range = use_range;
-    best_p          = -1.0;
-    best            = -1;
+    best_gain = -1e9;
+    best      = -1;
     for (int probe = 0; probe < 64; probe++) begin
-      reference_code = 6'(probe);
-      #(REFERENCE_SETTLE_NS);
-      if (reference_p > best_p) begin
-        best_p = reference_p;
-        best   = probe;
+      reference.set_code(6'(probe), use_range);
+      gain = reference.gain_db(hz);
+      if (gain > best_gain) begin
+        best_gain = gain;
+        best      = probe;
       end
     end
   endtask

@@ -37,8 +37,8 @@ foreach channel 48 100 287
 .control
 
   * centre between the -0.5 dB points, as the model measures it
-  let fstart = $target / 2
-  let fstop = $target * 2
+  let fstart = $target / 1.25
+  let fstop = $target * 1.25
   ac dec 400 $&fstart $&fstop
   let g = db(v(outp) - v(outn))
   meas ac gpk max g

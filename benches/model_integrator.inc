@@ -23,3 +23,9 @@ XH0 ih0_ip ih0_in ih0_op ih0_on ih0_op ih0_on fh0 vcm vcas vbna vbnc rh 0 0 0 0 
 * biquad B's bias, code 0 only: the bank's bits do not depend on it
 XLB ilb_ip ilb_in ilb_op ilb_on ilb_op ilb_on flb vcm vcas vbnb vbnc 0 rh 0 0 0 0 0 0 vdd 0 integrator
 XHB ihb_ip ihb_in ihb_op ihb_on ihb_op ihb_on fhb vcm vcas vbnb vbnc rh 0 0 0 0 0 0 0 vdd 0 integrator
+
+* An on bit's switch nodes sit at 0 V, which nothing outside the bank reaches at DC; without these
+* hints the operating point falls back to gmin stepping at the cold corners.
+.nodeset v(xl1.xb_xp0)=0 v(xl1.xb_xn0)=0 v(xl2.xb_xp1)=0 v(xl2.xb_xn1)=0
++ v(xl3.xb_xp2)=0 v(xl3.xb_xn2)=0 v(xl4.xb_xp3)=0 v(xl4.xb_xn3)=0
++ v(xl5.xb_xp4)=0 v(xl5.xb_xn4)=0 v(xl6.xb_xp5)=0 v(xl6.xb_xn5)=0

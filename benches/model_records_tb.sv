@@ -44,20 +44,27 @@ module model_records_tb;
   integer fd, high, value, point, channel, best, cycles, landed;
   real f, f0, distance, nearest;
 
-  // centre of every code in both ranges, searched from the previous code's centre
+  // centre of every code in both ranges, around the highest point of a coarse sweep
   task automatic find_centres;
-    real guess;
-    for (high = 0; high < 2; high++) begin
-      guess = high ? 400e6 : 200e6;
+    integer point;
+    real peak, gain, f, highest;
+    for (high = 0; high < 2; high++)
       for (value = 0; value < 64; value++) begin
         filter.set_code(value[5:0], high[0]);
-        f0 = filter.centre(guess);
-        if (f0 == 0.0) f0 = filter.centre(guess / 1.5);
+        peak = -1e9;
+        highest = 0.0;
+        for (point = 0; point <= 170; point++) begin
+          f = 20e6 * $pow(10.0, point / 100.0);
+          gain = filter.gain_db(f);
+          if (gain > peak) begin
+            peak = gain;
+            highest = f;
+          end
+        end
+        f0 = filter.centre(highest);
         if (f0 == 0.0) $fatal(1, "model_records_tb: no centre at range %0d, code %0d", high, value);
         centres[64 * high + value] = f0;
-        guess = f0;
       end
-    end
   endtask
 
   initial begin

@@ -264,13 +264,13 @@ module nonet_model (
     gain_db = 10.0 * $log10(c_abs2(response(f)));
   endfunction
 
-  // Centre between the -0.5 dB points, 400 points a decade from f/2 to 2f, with the crossings
-  // interpolated linearly in frequency, as the transistor bench measures it.
+  // Centre between the -0.5 dB points, 400 points a decade from f/1.25 to 1.25f, with the
+  // crossings interpolated linearly in frequency, as the transistor bench measures it.
   function automatic real centre(input real f);
     integer k, count;
     real peak, start, ratio, fa, fb, previous_f, previous_g, g, fk;
-    count = $rtoi(400.0 * $log10(4.0)) + 1;
-    start = f / 2.0;
+    count = $rtoi(400.0 * $log10(1.5625)) + 1;
+    start = f / 1.25;
     ratio = $pow(10.0, 1.0 / 400.0);
     peak = -1e9;
     for (k = 0; k < count; k++) begin
@@ -295,12 +295,12 @@ module nonet_model (
     else centre = $sqrt(fa * fb);
   endfunction
 
-  // output power of the two tones at the bank's present state
+  // output power of the two tones at the bank's present state; a tone at 0 Hz is off
   task automatic update;
     real power;
     power = 0.0;
-    if (a1_v != 0.0) power += 0.5 * a1_v * a1_v * c_abs2(response(f1_hz));
-    if (a2_v != 0.0) power += 0.5 * a2_v * a2_v * c_abs2(response(f2_hz));
+    if (a1_v != 0.0 && f1_hz != 0.0) power += 0.5 * a1_v * a1_v * c_abs2(response(f1_hz));
+    if (a2_v != 0.0 && f2_hz != 0.0) power += 0.5 * a2_v * a2_v * c_abs2(response(f2_hz));
     p_out = power;
   endtask
 

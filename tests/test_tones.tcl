@@ -58,6 +58,24 @@ while {[gets $cases line] >= 0} {
 }
 close $cases
 
+# spectrum: the stronger tone at 0 dB, an IM3 product at its level, and unequal tones in both orders
+set cases [open [file join $root tests cases tones_spectrum.txt] r]
+while {[gets $cases line] >= 0} {
+    if {[string match "#*" $line] || [string trim $line] eq ""} {
+        continue
+    }
+    set components [lassign [regexp -all -inline {\S+} $line] name bin expected]
+    set path [file join $work $name.txt]
+    write_wave $path $components
+    lassign [run_tool spectrum $path] status output
+    if {$status != 0 || ![regexp -line "^spectrum $bin (\\S+)" $output -> value]} {
+        report $name 0 "no line for $bin MHz: $output"
+        continue
+    }
+    report $name [expr {abs($value - $expected) < 0.05}] "got $value at $bin MHz, expected $expected"
+}
+close $cases
+
 # bad input must fail
 lassign [run_tool im3 [file join $work missing.txt]] status output
 report missing_file [expr {$status != 0}] "exit 0 on a missing file"

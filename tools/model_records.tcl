@@ -1,6 +1,7 @@
 # Long records on the filter model: every code's response and the search over every channel
-# usage: tclsh tools/model_records.tcl PARAMS_DIR BUILD_DIR [DOC_DIR]
+# usage: tclsh tools/model_records.tcl [-family] PARAMS_DIR BUILD_DIR [DOC_DIR]
 # PARAMS_DIR holds model_CORNER.txt files; DOC_DIR, when given, gets the search summary.
+# -family makes the response records alone, for the datasheet.
 
 proc fail {message} {
     puts "[file rootname [file tail [info script]]]: $message"
@@ -8,8 +9,13 @@ proc fail {message} {
     exit 1
 }
 
-if {$argc < 2 || $argc > 3} {
-    fail "usage: tclsh tools/model_records.tcl PARAMS_DIR BUILD_DIR \[DOC_DIR\]"
+set records {family sweep}
+if {[lindex $argv 0] eq "-family"} {
+    set records {family}
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    fail "usage: tclsh tools/model_records.tcl \[-family\] PARAMS_DIR BUILD_DIR \[DOC_DIR\]"
 }
 lassign $argv params_dir build_dir doc_dir
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -33,11 +39,11 @@ if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
 }
 set runs {}
 foreach corner $corners {
-    foreach record {family sweep} {
+    foreach record $records {
         set params [file normalize [file join $params_dir model_$corner.txt]]
         set out [file join $build_dir ${record}_$corner.csv]
         set log [file join $build_dir ${record}_$corner.log]
-        set pipe [open "|vvp -n $image +model_params=$params +record=$record +out=$out >& $log"]
+        set pipe [open "|vvp -n $image +model_params=$params +record=$record +out=$out >& $log" w]
         lappend runs $pipe "$record at $corner" $log
     }
 }
@@ -45,6 +51,10 @@ foreach {pipe name log} $runs {
     if {[catch {close $pipe} message]} {
         fail "the $name record failed ($message); see $log"
     }
+}
+
+if {$records eq "family"} {
+    exit 0
 }
 
 # search summary: landed code against the code whose centre is nearest the channel

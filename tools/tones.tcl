@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tone amplitudes of an ngspice wrdata waveform: tclsh tools/tones.tcl im3|rej3 [FILE]
+# Tone amplitudes of an ngspice wrdata waveform: tclsh tools/tones.tcl im3|rej3|spectrum [FILE]
 
 proc fail {message} {
     puts stderr "tones: $message"
@@ -85,7 +85,15 @@ switch -- $mode {
         set third [amplitude $times $values 300e6]
         puts [format "rej3_db = %.3f" [decibels [expr {$third > 0 ? $channel / $third : 0}]]]
     }
+    spectrum {
+        # 85 to 115 MHz in 1 MHz steps, in dB below the stronger of the two IM3 tones
+        set reference [expr {max([amplitude $times $values 99e6], [amplitude $times $values 101e6])}]
+        for {set step 85} {$step <= 115} {incr step} {
+            set level [amplitude $times $values [expr {$step * 1e6}]]
+            puts [format "spectrum %d %.3f" $step [expr {$level > 0 ? [decibels [expr {$level / $reference}]] : -200.0}]]
+        }
+    }
     default {
-        fail "usage: tones.tcl im3|rej3 \[FILE\]"
+        fail "usage: tones.tcl im3|rej3|spectrum \[FILE\]"
     }
 }
