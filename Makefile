@@ -17,6 +17,7 @@ signoff: layout pex
 
 tests:
 	tclsh tests/test_tones.tcl
+	tclsh tests/test_flow_script.tcl
 
 pending:
 	@echo "signoff/pending:"

@@ -48,3 +48,13 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Routing
 export DETAILED_ROUTE_END_ITERATION = 20
+
+# Cell set
+# Most of the run is the router's pin access, twice, and each master costs time there. Without
+# the complex, fractional and largest cells one run took 5.6 CPU minutes instead of 8 on two threads, with the
+# same zero violations and positive slack.
+export DONT_USE_CELLS = sky130_fd_sc_hd__a2* sky130_fd_sc_hd__a3* sky130_fd_sc_hd__a4* \
+    sky130_fd_sc_hd__o2* sky130_fd_sc_hd__o3* sky130_fd_sc_hd__o4* \
+    sky130_fd_sc_hd__*4_* sky130_fd_sc_hd__*4b_* sky130_fd_sc_hd__fa_* sky130_fd_sc_hd__ha_* \
+    sky130_fd_sc_hd__*_0 sky130_fd_sc_hd__*_8 sky130_fd_sc_hd__*_12 \
+    sky130_fd_sc_hd__mux2i_* sky130_fd_sc_hd__*b_1 sky130_fd_sc_hd__*b_2 sky130_fd_sc_hd__clkdlybuf*

@@ -173,7 +173,7 @@ foreach corner $corners colour_index {0 1 2 3 4} {
 }
 plot::png [file join $out centre_vs_code.png] "Centre frequency against code, both ranges (model)" \
     "Code" "Centre (MHz)" 0 {0 63} {0 600} $centre_series
-lappend reject_series [list "limit" #000000 {20 40 1000 40}]
+lappend reject_series [list "limit" #000000 {20 40 600 40}]
 plot::png [file join $out rejection_3f0.png] "Rejection at three times the centre, both ranges (model)" \
     "Centre frequency (MHz)" "Rejection (dB)" 1 {20 600} {20 70} $reject_series
 
@@ -193,7 +193,7 @@ plot::png [file join $out input_noise.png] "Input noise at the 100 MHz channel's
 
 # IM3 spectrum at 100 MHz
 set series {}
-foreach corner {tt ss_cold} colour_index {0 1} {
+foreach corner {tt ss_cold} colour_index {0 1} offset {-0.15 0.15} {
     set wave [file join $spec im3 $corner tones.txt]
     if {![file readable $wave]} {
         fail "$wave can't be read"
@@ -204,10 +204,10 @@ foreach corner {tt ss_cold} colour_index {0 1} {
     set points {}
     foreach line [split $output \n] {
         if {[regexp {^spectrum (\S+) (\S+)} $line -> step level]} {
-            lappend points $step $level
+            lappend points [expr {$step + $offset}] $level
         }
     }
-    lappend series [list $corner [plot::colour $colour_index] $points]
+    lappend series [list $corner [plot::colour $colour_index] $points stem]
 }
 lappend series [list "limit" #000000 {85 -35 115 -35}]
 plot::png [file join $out im3_spectrum.png] "Output spectrum, two tones at 99 and 101 MHz (transient)" \

@@ -1,7 +1,7 @@
 # Line plots as PNG, drawn by ImageMagick from an MVG file
 # plot::png FILE TITLE XLABEL YLABEL XLOG XRANGE YRANGE SERIES
-#   XRANGE, YRANGE: {min max}; SERIES: list of {label colour {x y x y ...}}; a label of "" is not
-#   listed in the key
+#   XRANGE, YRANGE: {min max}; SERIES: list of {label colour {x y x y ...} ?stem?}; a label of ""
+#   is not listed in the key, and a series marked stem is drawn as vertical lines from the bottom
 
 namespace eval plot {
     variable width 640
@@ -46,6 +46,10 @@ proc plot::ticks {low high log} {
     return $ticks
 }
 
+proc plot::quote {text} {
+    return [string map {\" '} $text]
+}
+
 proc plot::label {value} {
     if {$value == round($value) && abs($value) < 1e6} {
         return [format %.0f $value]
@@ -74,18 +78,29 @@ proc plot::png {file title xlabel ylabel xlog xrange yrange series} {
     foreach value [ticks $xmin $xmax $xlog] {
         set x [x_pixel $value $xmin $xmax $xlog]
         append mvg "stroke #dddddd\nline $x,$top $x,[expr {$top + $plot_height}]\n"
-        append mvg "stroke none\nfill black\ntext [expr {$x - 10}],[expr {$top + $plot_height + 16}] '[label $value]'\n"
+        append mvg "stroke none\nfill black\ntext [expr {$x - 10}],[expr {$top + $plot_height + 16}] \"[label $value]\"\n"
     }
     foreach value [ticks $ymin $ymax 0] {
         set y [y_pixel $value $ymin $ymax]
         append mvg "stroke #dddddd\nline $left,$y [expr {$left + $plot_width}],$y\n"
-        append mvg "stroke none\nfill black\ntext [expr {$left - 40}],[expr {$y + 4}] '[label $value]'\n"
+        append mvg "stroke none\nfill black\ntext [expr {$left - 40}],[expr {$y + 4}] \"[label $value]\"\n"
     }
     append mvg "stroke black\nfill none\nrectangle $left,$top [expr {$left + $plot_width}],[expr {$top + $plot_height}]\n"
 
     # curves, broken where they leave the frame
     foreach item $series {
-        lassign $item name colour points
+        lassign $item name colour points style
+        if {$style eq "stem"} {
+            foreach {xv yv} $points {
+                if {$xv < $xmin || $xv > $xmax} {
+                    continue
+                }
+                set yv [expr {min(max($yv, $ymin), $ymax)}]
+                set x [x_pixel $xv $xmin $xmax $xlog]
+                append mvg "stroke $colour\nstroke-width 2\nline $x,[y_pixel $ymin $ymin $ymax] $x,[y_pixel $yv $ymin $ymax]\n"
+            }
+            continue
+        }
         set segments {}
         set coordinates {}
         foreach {xv yv} [concat $points {{} {}}] {
@@ -113,12 +128,12 @@ proc plot::png {file title xlabel ylabel xlog xrange yrange series} {
         set y [expr {$top + 14 + 16 * $row}]
         set x [expr {$left + $plot_width - 150}]
         append mvg "stroke $colour\nstroke-width 2\nline $x,[expr {$y - 4}] [expr {$x + 20}],[expr {$y - 4}]\n"
-        append mvg "stroke none\nfill black\ntext [expr {$x + 26}],$y '$name'\n"
+        append mvg "stroke none\nfill black\ntext [expr {$x + 26}],$y \"[quote $name]\"\n"
         incr row
     }
-    append mvg "stroke none\nfill black\nfont-size 14\ntext $left,22 '$title'\nfont-size 12\n"
-    append mvg "text [expr {$left + $plot_width / 2 - 30}],[expr {$height - 12}] '$xlabel'\n"
-    append mvg "push graphic-context\ntranslate 16,[expr {$top + $plot_height / 2 + 40}]\nrotate -90\ntext 0,0 '$ylabel'\npop graphic-context\n"
+    append mvg "stroke none\nfill black\nfont-size 14\ntext $left,22 \"[quote $title]\"\nfont-size 12\n"
+    append mvg "text [expr {$left + $plot_width / 2 - 30}],[expr {$height - 12}] \"[quote $xlabel]\"\n"
+    append mvg "push graphic-context\ntranslate 16,[expr {$top + $plot_height / 2 + 40}]\nrotate -90\ntext 0,0 \"[quote $ylabel]\"\npop graphic-context\n"
 
     set drawing "[file rootname $file].mvg"
     set channel [open $drawing w]
