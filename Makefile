@@ -71,5 +71,11 @@ model-params: pex
 records:
 	tclsh tools/model_records.tcl tests/cases build/records doc/records
 
+# Outside CI: the datasheet from the tables of one clean-clone CI run
+datasheet:
+	@if [ -z "$(RUN)" ] || [ -z "$(RUN_NAME)" ]; then \
+		echo "make datasheet needs RUN=CLONE (the clone that .ci/run ran in) and RUN_NAME=TEXT" >&2; exit 1; fi
+	tclsh tools/datasheet.tcl $(RUN) "$(RUN_NAME)"
+
 clean:
 	rm -rf build spec

@@ -77,9 +77,11 @@ signoff configuration ``signoff/nonet.toml``.
    * - C1
      - serious
      - The search can settle on a strong channel at three times the wanted one.
-     - Not built yet. The search will run on a tone at the wanted frequency with the LNA muted,
-       which is an operating condition of its interface.
-     - Logic bench (pending).
+     - The search runs on a tone at the wanted frequency with the LNA muted: ``tune_search``
+       asserts ``lna_mute`` and ``tone_en`` while busy, and the datasheet states it as an
+       operating condition. The logic bench puts a channel 30 dB stronger at three times the
+       wanted one on the antenna.
+     - Row logic_bench (cases c1_48 and c1_100).
    * - C2
      - serious
      - No bench uses the extracted integrator, so the extracted rows pass on schematics.
@@ -110,9 +112,11 @@ signoff configuration ``signoff/nonet.toml``.
    * - C6
      - serious
      - The search has no defined wait between a code change and the power reading.
-     - Not built yet. The detector model will have a latency and the logic a stated settling time
-       before it accepts a power word; the bank's bit 5 takes about 4 us to turn off.
-     - Logic bench (pending).
+     - The search holds each code 12 us, then restarts the detector and takes only a word marked
+       as measured after the restart. The detector model averages 1 us with 0.5 us latency. The
+       model bench measured the bank's upper bits turning on late (about 5 us at ss_cold), which
+       set the 12 us.
+     - Row logic_bench (cases c6 with a word two steps late), rows model_f0 and model_search.
 
 Second review
 -------------

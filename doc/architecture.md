@@ -100,4 +100,42 @@ The integrator instantiates `gm_cell`, the transconductor's devices alone, becau
 carries the wiring. Blocks that are still schematics carry estimated wire loads (capacitors named
 CW): `gm_unit` (the biquads' input and damping units) adds them on the cell's inner nets, and the
 bias block and the biquad on their own nets. The first extraction showed the schematic's
-estimates for the bank were low at code 0; the fix is in `doc/notes/drawn-cell-code0.md`.
+estimates for the bank were low at code 0; the fix is in the design note "Drawn integrator slower
+at code 0 than its schematic".
+
+## Model
+`model/nonet_model.sv` is a real-number model of the filter for Icarus. Every block is a
+differential two-port (y11, y12, y21, y22) tabulated from 10 MHz to 2 GHz, and the model solves
+each biquad's two node equations at the frequency of a tone:
+
+    node 2: (Y2 + Gm2 + loads) v2 + (y12 - Gi) v3 = -Gm1 vin
+    node 3: (Gi - y12) v2 + Y3 v3 = 0
+
+Gi is the integrator's y21, Y2 and Y3 are the integrator's output admittance at the bank's code
+(code 0 plus each bit's step) with the other cell's input admittance and the biquad's 30 fF wire
+loads, and a damping unit, with its input crossed onto its own output, adds y22 - y21 + y11 - y12.
+Biquad A's node 2 carries biquad B's input units, and biquad B's node 2 the buffer. The input
+coupling network and the buffer into the mixer model are two-ports of their own.
+
+The model bench (`benches/model.tcl`) measures the tables at the corner through signoff's netlist:
+each gm unit at its k (range-H units enabled and idle), the extracted integrator at code 0 in both
+ranges and with each bit alone, the buffer and the coupling network. A transient of the bank gives
+each bit's settling. The bench then finds the transistor filter's peak code for the 48, 100 and
+287 MHz channels and compares the model's centre (the middle of the -0.5 dB points) at those codes.
+At every corner the two agree within 0.35%, against the 0.8% that one code at ff_cold's 48 MHz
+channel allows.
+
+## Tuning search
+`rtl/tune_search.sv` mutes the LNA, turns on the calibration tone, and scans codes 0 to 63. Each
+code is held 12 us before the detector is restarted, because an upper bank bit that turns on
+conducts only once its pull-down has discharged the switch nodes (about 5 us at ss_cold, as the
+design note "Bank bits turn on late at ss_cold" describes). Only a word that the detector marks as
+measured after the restart is taken. After the scan, two walks out from the peak measure again
+until each side is 1 dB (4 LSB) down, and the search settles on the rounded-up mean of those two
+codes. A walk that reaches code 0 or 63 still within 1 dB ends on the peak code with `edge_flag`,
+and a peak at or below the detector's floor ends on the old code with `error`.
+`model/rssi_detector.sv` is the detector model (1 us averaging, 0.5 us latency, 0.25 dB per LSB),
+outside the product logic.
+
+The logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/flow.tcl`), timed at the
+slow and fast corners with a 5% derate.

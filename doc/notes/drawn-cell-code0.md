@@ -40,4 +40,4 @@ past the last pair.
 On the extracted cell, range H now reaches 339 MHz at ss_hot (326 MHz on the schematic before)
 and range L still starts at 41.7 MHz at ff_cold. The figures come from the node_cap bench of
 `signoff/integrator.toml` and from `signoff sim` runs of the range bench on the extracted cell on
-2026-12-20; the CI run named in `doc/results.md` repeats them at every corner.
+2026-12-20; the CI run named in the Nonet-Tracker datasheet repeats them at every corner.

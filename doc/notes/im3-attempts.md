@@ -53,7 +53,7 @@ non-zero, because the variant misses the gain, noise and current rows, as expect
 ## Where it stands
 The landed design, whose vcasc line differs slightly from the starting point's, gave -9.97 dBc at
 ss_cold and -10.5 at tt on the schematic, and gives -9.74 and -10.86 with the integrator extracted
-(CI run of 9dcd942, `doc/results.md`). The best figure at all is -11.2 dBc at the worst
+(CI run of 9dcd942). The best figure at all is -11.2 dBc at the worst
 corner (attempt 1, which fails the noise row). The unit, not the current,
 is the limit: a linear degeneration would give about 9 dB, and the rest would still need the
 current that the plan estimated. The row stays pending with this analysis.
@@ -61,4 +61,4 @@ current that the plan estimated. The row stays pending with this analysis.
 The attempt figures are from development runs on copies of the design at tt, ff_cold, ss_cold and
 ss_hot on 2026-12-20, which are not kept in the project, with the bias block's earlier vcasc line
 (a sink on vcm); the starting point's IM3 figures equal those of `signoff sim` on the same design.
-The figures of the landed design are in `doc/results.md`.
+The figures of the landed design are in the specification table of the Nonet-Tracker datasheet.

@@ -59,8 +59,7 @@ then converges in a few tens of iterations. Against the CI run of e96bee9, the a
 to 0.001 dB at tt and ff_cold, im3 is unchanged at tt and ss_cold and 0.014 dB away at ff_cold,
 and the noise at tt is unchanged. At ss_cold the 100 MHz channel lands on the other DC solution
 of the idle units: adj16_100 moved from 12.71 to 12.94 dB, gain_100 by 0.008 dB and the noise
-from 14.62 to 14.53 nV/rtHz. The run at ss_hot and ff_hot is the CI run named in
-`doc/results.md`.
+from 14.62 to 14.53 nV/rtHz. The run at ss_hot and ff_hot is the clean-clone CI run of fc371a6.
 
 The main bench keeps no hints. Its transient starts from power-up with `uic`, and ngspice then
 starts from the nodesets' levels rather than from 0 V: at ff_cold the rejection came out 48.05 dB

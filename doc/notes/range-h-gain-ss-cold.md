@@ -18,4 +18,4 @@ unchanged. At 287 MHz the gain is now 9.41 dB at ss_cold and 4.21 dB at ss_hot, 
 is 45.3 dB, and the supply current at tt rose from 23.23 to 23.32 mA.
 
 Figures are from `signoff sim` runs of the ac bench at ss_cold, ss_hot and ff_cold and of the idd
-bench at tt on 2026-12-20; the CI run named in `doc/results.md` repeats them at every corner.
+bench at tt on 2026-12-20; the CI run named in the Nonet-Tracker datasheet repeats them at every corner.

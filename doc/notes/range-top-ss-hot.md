@@ -14,5 +14,4 @@ The fixed part is 2 + 2 units. Range H now reaches 299 MHz at ss_hot, and range 
 41 MHz at ff_cold. The 4% margin at ss_hot rests on schematic wire loads, which is why the run with
 the extracted integrator is on the pending list.
 
-Figures are from `signoff sim` runs of the range bench on 2026-12-19 and from the run named in
-`doc/results.md`.
+Figures are from `signoff sim` runs of the range bench on 2026-12-19 and from the clean-clone CI run of cfef5e8.

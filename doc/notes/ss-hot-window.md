@@ -27,4 +27,4 @@ linearity (see `wide-pair-im3.md`).
 With the swing applied, the smallest margin at ss_hot is now 59 mV (pair) and the gain at 100 MHz
 is 3.9 dB. The figures are from development decks at the five corners on 2026-12-20 (the cell's
 devices with their outputs held, and the whole filter's ac and im3 benches), which are not kept in
-the project; the sign-off figures are in `doc/results.md`.
+the project; the sign-off figures are in the specification table of the Nonet-Tracker datasheet.
