@@ -253,7 +253,7 @@ foreach channel $channels {
 # the model at the transistor codes, and the search on it
 set build [file join $dir model_tb]
 set sources [list rtl/tune_search.sv model/rssi_detector.sv model/nonet_model.sv benches/model_tb.sv]
-if {[catch {exec iverilog -g2012 -o $build {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I benches -o $build {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
 set arguments [list +model_params=$params]

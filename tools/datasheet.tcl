@@ -69,7 +69,12 @@ proc source_of {figure cell} {
     set bench [lindex [split $figure .] 0]
     switch -- $bench {
         model { return "model, against the extracted filter" }
-        logic { return "RTL on the model" }
+        logic {
+            if {$figure eq "logic.unknown_outputs"} {
+                return "RTL"
+            }
+            return "RTL on the model"
+        }
         flow { return "routed layout" }
         gm_unit - buffer - startup { return "schematic" }
         default { return "extracted integrator" }
@@ -102,6 +107,14 @@ foreach {path cell} [list [file join $spec table.md] 0 [file join $cell_spec tab
         }
         set source [source_of [dict get $figures $about] $cell]
         regsub { on the schematic} $status {} status
+        switch -- $source {
+            "RTL on the model" { set where "every corner's model" }
+            "RTL" { set where "Icarus" }
+            "routed layout" { set where "slow and fast" }
+        }
+        if {[string match "the bounding box*" $where]} {
+            set where "layout"
+        }
         append table "| $about | $limit | $worst | $unit | $where | $source | $status |\n"
         if {[string match "missed*" $status] && ![string match "*stretch*" $status]} {
             lappend missed $about $worst $unit $where
@@ -212,9 +225,6 @@ foreach corner {tt ss_cold} colour_index {0 1} offset {-0.15 0.15} {
 lappend series [list "limit" #000000 {85 -35 115 -35}]
 plot::png [file join $out im3_spectrum.png] "Output spectrum, two tones at 99 and 101 MHz (transient)" \
     "Frequency (MHz)" "Level (dBc)" 0 {85 115} {-80 5} $series
-
-# layout
-file copy -force [file join $root doc integrator_layout.png] [file join $out integrator_layout.png]
 
 # page
 set text [read_file [file join $root doc datasheet.in]]

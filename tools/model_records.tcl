@@ -34,7 +34,7 @@ file mkdir $build_dir
 # one image, two records a corner, all running at once
 set image [file join $build_dir records.vvp]
 set sources {rtl/tune_search.sv model/rssi_detector.sv model/nonet_model.sv benches/model_records_tb.sv}
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I benches -o $image {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
 set runs {}

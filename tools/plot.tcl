@@ -139,7 +139,7 @@ proc plot::png {file title xlabel ylabel xlog xrange yrange series} {
     set channel [open $drawing w]
     puts -nonewline $channel $mvg
     close $channel
-    if {[catch {exec convert -size ${width}x$height mvg:$drawing $file 2>@1} message]} {
+    if {[catch {exec convert -size ${width}x$height mvg:$drawing -depth 8 -colors 64 png8:$file 2>@1} message]} {
         error "plot: ImageMagick failed on $file: $message"
     }
     file delete $drawing
