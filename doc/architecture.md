@@ -122,8 +122,8 @@ each gm unit at its k (range-H units enabled and idle), the extracted integrator
 ranges and with each bit alone, the buffer and the coupling network. A transient of the bank gives
 each bit's settling. The bench then finds the transistor filter's peak code for the 48, 100 and
 287 MHz channels and compares the model's centre (the middle of the -0.5 dB points) at those codes.
-At every corner the two agree within 0.35%, against the 0.8% that one code at ff_cold's 48 MHz
-channel allows.
+At every corner the two agree within 0.31% (CI run of a4847d6), against the 0.8% that one code at
+ff_cold's 48 MHz channel allows.
 
 ## Tuning search
 `rtl/tune_search.sv` mutes the LNA, turns on the calibration tone, and scans codes 0 to 63. Each

@@ -28,3 +28,7 @@ The first bank deck ran the outputs open in differential mode, and its operating
 converge at ss_cold, since the open integrator leaves the outputs' difference to its offset.
 A 200 kOhm resistor across the outputs sets it. It adds to the conductance that the 20 MHz test
 current reads, and the deck takes the capacitance from the susceptance alone.
+
+Figures are from the bank deck run by hand in ngspice at tt and ss_cold, with the corner header
+and netlist of `signoff sim` runs of the model bench on 2026-12-20; the CI run of a4847d6 runs
+the deck at every corner.
