@@ -134,7 +134,7 @@ unevenly about the peak and their mean is rounded up.
 |---|---|---|
 | Search bench failures (every corner's channels, code 0 and 63 peaks, no signal, a 30 dB stronger third, a word two steps late, a stalled detector, detector noise) | 0 | 0 |
 | Outputs unknown after reset | 0 | 0 |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 10.03 ns (the rst_n bound; clocked paths have about 30 ns) |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 10.03 ns (the rst_n bound; clocked paths have 29.7 ns at slow) |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.10 ns (removal at the reset synchroniser, fast corner) |
 | Routing DRC, antenna and unrouted-net violations | 0 | 0 |
 
@@ -143,12 +143,12 @@ every channel from 48 to 287 MHz in 1 MHz steps at every corner: all 1,200 land 
 of the code whose model centre is nearest the channel, with no edge flag and no error
 (`doc/records/`).
 
-The drawn integrator (`signoff/integrator.toml`, 233 by 419 um) passes DRC and LVS, and its
-planted layout fault (bank bits swapped) is caught by LVS. The filter's planted faults are
-caught too: the range enables swapped (row range_l_low), the CMFB polarity reversed in the
-schematic and the layout (row cmfb_pm), the biquad's wire-load estimates typed as 300 fF instead
-of 30 fF, which the model does not see (row model_f0; 4.1% at tt in a `signoff sim` run on a patched copy), and the search taking a
-detector word without its fresh mark (row logic_bench).
+The drawn integrator (`signoff/integrator.toml`, 233 by 419 um) passes DRC and LVS, and its planted
+layout fault (bank bits swapped) is caught by LVS. The filter's planted faults are caught too: the
+range enables swapped (row range_l_low), the CMFB polarity reversed in the schematic and the layout
+(row cmfb_pm), the biquad's wire-load estimates typed as 300 fF instead of 30 fF, which the model
+does not see (row model_f0; 4.1% at tt in a `signoff sim` run on a patched copy), and the search
+taking a detector word without its fresh mark (row logic_bench).
 
 ## Use
 
