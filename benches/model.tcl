@@ -1,7 +1,7 @@
 # model: block benches at the corner, the filter model against the transistors, the search on it
 
 proc fail {message} {
-    puts "[file rootname [file tail [info script]]]: $message"
+    puts "model: $message"
     puts stderr "model: $message"
     exit 1
 }
@@ -49,15 +49,22 @@ set blocks {
     }
 }
 
+# ngspice runs in the run folder, where it leaves its model warnings (bsim4v5.out). It finds the
+# decks' nested includes (benches/...) through the sourcepath of signoff's own .spiceinit, which
+# a .spiceinit in the run folder would hide.
+
 # run one deck in the run folder, and stop the bench if ngspice fails
 proc simulate {name text} {
-    global dir
+    global dir root
     set deck [file join $dir $name.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $root
+    if {$status} {
         fail "ngspice failed on $name ($message); see $log"
     }
     set channel [open $log]
@@ -183,24 +190,26 @@ if {[llength $frequencies] < 40} {
     fail "the block tables have [llength $frequencies] frequencies"
 }
 
-# bank bits' settling
-set output [simulate bank "[head bank benches/model_bank.inc].end\n"]
-proc printed {output name} {
+# one figure that a deck printed as 'name = number'
+proc printed {deck output name} {
     if {![regexp -line "^$name = (\\S+)" $output -> value] || ![string is double -strict $value]} {
-        fail "the bank deck printed no $name"
+        fail "the $deck deck printed no $name"
     }
     return $value
 }
+
+# bank bits' settling
+set output [simulate bank "[head bank benches/model_bank.inc].end\n"]
 foreach bit {0 1 2 3 4 5} {
     foreach kind {on off} {
-        set tau($kind,$bit) [printed $output bank_tau_${kind}_ns_$bit]
+        set tau($kind,$bit) [printed bank $output bank_tau_${kind}_ns_$bit]
         if {$tau($kind,$bit) <= 0} {
             fail "bank_tau_${kind}_ns_$bit is $tau($kind,$bit)"
         }
     }
 }
 foreach kind {on off} {
-    set residual($kind) [printed $output bank_residual_$kind]
+    set residual($kind) [printed bank $output bank_residual_$kind]
     if {$residual($kind) < -0.01 || $residual($kind) > 1} {
         fail "bank_residual_$kind is $residual($kind)"
     }
@@ -243,10 +252,7 @@ set output [simulate filter "[head filter {design/biquad.spice design/nonet.spic
 set channels {48 100 287}
 foreach channel $channels {
     foreach figure [list code_$channel f0_${channel}_mhz] {
-        if {![regexp -line "^$figure = (\\S+)" $output -> value] || ![string is double -strict $value]} {
-            fail "the filter deck printed no $figure"
-        }
-        set transistor($figure) $value
+        set transistor($figure) [printed filter $output $figure]
     }
 }
 

@@ -5,19 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flow_script_test_[pid]]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests report.tcl]
 
 proc write_file {path text} {
     file mkdir [file dirname $path]
@@ -197,6 +185,4 @@ expect_failure "slack not a number" [run_flow [stubbed $layout \
 expect_failure "count not a whole number" [run_flow [stubbed {"FIGURE antenna_violations 0.5" "FIGURE unrouted_nets 0"} \
     {"FIGURE setup 1" "FIGURE hold 1"} {"FIGURE setup 1" "FIGURE hold 1"}]] {no count}
 
-file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+finish $work

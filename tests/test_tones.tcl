@@ -5,19 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root tools tones.tcl]
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tones_test_[pid]]
 file mkdir $work
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests report.tcl]
 
 # 1 us at 100 ps with an offset, as ngspice's linearize writes it
 proc write_wave {path components} {
@@ -98,6 +86,4 @@ report too_short [expr {$status != 0}] "exit 0 on two samples"
 lassign [run_tool thd [file join $work im3_lower.txt]] status output
 report unknown_mode [expr {$status != 0}] "exit 0 on an unknown mode"
 
-file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $work

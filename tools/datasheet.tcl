@@ -39,7 +39,7 @@ proc spec_rows {path} {
     set about ""
     set figure ""
     foreach line [split [read_file $path] \n] {
-        if {[regexp {^\[\[spec\]\]} $line] || [regexp {^\[} $line]} {
+        if {[string match {\[*} $line]} {
             if {$about ne "" && $figure ne ""} {
                 lappend rows $about $figure
             }
