@@ -174,9 +174,9 @@ Run the project's tests and the whole sign-off, as CI does:
 `make test` validates both configurations, runs the tests of `tools/tones.tcl` and `flow/flow.tcl`,
 prints `signoff/pending`, draws and extracts the integrator and runs `signoff run` on
 `signoff/nonet.toml` (the filter, the model, the search logic and its flow, kind models) and
-`signoff/integrator.toml` (the drawn cell, kind analog). On a clean clone of a4847d6 it took
-22 minutes on 8 cores and 128 core-minutes (user and system time), over the 100 that a 2-core
-machine allows, and the longest single run, stab at ff_cold, took 9.8 minutes on a loaded core.
+`signoff/integrator.toml` (the drawn cell, kind analog). On a clean clone of b96dfce it took
+19 minutes on 8 cores and 115 core-minutes (user and system time), over the 100 that a 2-core
+machine allows, and the longest single run, stab at ff_cold, took 8.1 minutes on a loaded core.
 The machine ran slow that day: the ac bench of b15e0b8, which this work left unchanged, took 45 s
 at tt alone, against 18 s in that commit's own CI run of 74 core-minutes. The model, logic and
 flow benches and their two faults added about 20 core-minutes, by the times of their run folders
@@ -205,7 +205,7 @@ attempts and a point past the budget recorded in the design note on IM3 attempts
 integrator is drawn; the biquads' input and damping units, the bias block and the buffer are
 schematics with estimated wire loads, and the buffer's p-well junction is an ideal capacitor.
 Outside the locked corners the filter loses its gain with low poly at 105 C and 1.62 V. CI
-took 128 core-minutes on a4847d6, over the 100 that a 2-core machine allows, on a machine that
+took 115 core-minutes on b96dfce, over the 100 that a 2-core machine allows, on a machine that
 ran the earlier benches about 2.4 times slower than in their own CI run.
 
 The model leaves out the reverse admittance of biquad B's input units (about 1e-4 of their
