@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/nonet.toml
 CONFIGS := signoff/nonet.toml signoff/integrator.toml
 
-.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget logic flow model-params records datasheet clean
+.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget im3-linear logic flow model-params records datasheet clean
 
 # The design is hand-written netlists; there is nothing to compile.
 all: check
@@ -25,7 +25,7 @@ pending:
 
 test: check tests pending layout pex signoff
 
-main:
+main: pex
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
 # Drawn integrator: .mag cells and integrator.gds under build/layout
@@ -49,8 +49,22 @@ im3-budget:
 	rm -rf build/im3_budget
 	mkdir -p build/im3_budget
 	cp -r design benches signoff tools build/im3_budget/
-	cd build/im3_budget && patch -p1 < benches/im3_budget.patch
+	cd build/im3_budget && patch -p1 < benches/schematic_integrator.patch && patch -p1 < benches/im3_budget.patch
 	cd build/im3_budget && $(SIGNOFF) sim signoff/nonet.toml im3 ac noise idd --corner tt --samples 0 --out ../im3_budget_runs
+
+# Outside CI: the filter at tt on the integrator's schematic, then with every triode quad replaced
+# by a linear resistor
+im3-linear:
+	rm -rf build/im3_linear
+	mkdir -p build/im3_linear/schematic build/im3_linear/linear
+	cp -r design benches signoff tools build/im3_linear/schematic/
+	cd build/im3_linear/schematic && patch -p1 < benches/schematic_integrator.patch
+	cp -r build/im3_linear/schematic/. build/im3_linear/linear/
+	cd build/im3_linear/linear && patch -p1 < benches/im3_linear.patch
+	status=0; \
+	(cd build/im3_linear/schematic && $(SIGNOFF) sim signoff/nonet.toml im3 ac --corner tt --samples 0 --out ../runs_schematic) || status=1; \
+	(cd build/im3_linear/linear && $(SIGNOFF) sim signoff/nonet.toml im3 ac --corner tt --samples 0 --out ../runs_linear) || status=1; \
+	exit $$status
 
 # Search logic benches in Icarus, and the logic through the stock OpenROAD flow
 logic:

@@ -40,69 +40,52 @@ set target = 100e6
 .include benches/search.inc
 .control
 
-  * saturation margins of every integrator's range-L unit, with the tones on
+  * input devices of every integrator's range-L unit, and the supply
   * The names are the extracted integrator's, where a folded device is named after its drain, gate
-  * and source. The cascodes come out with drain and source swapped, so each margin is taken as
-  * |vds| - |vdsat|.
-  set tails = ( xl_sa_l_gt_vss xl_sb_l_gt_vss )
+  * and source.
   set pairs = ( xl_cn_inp_l_sa xl_cp_inn_l_sb )
-  set cascodes = ( xl_cn_vcas_outn xl_cp_vcas_outp )
-  set loads = ( xoutn_l_gl_vdd xoutp_l_gl_vdd )
+  set model = msky130_fd_pr__nfet_01v8_lvt
   foreach stage xa xb
     foreach position xi1 xi2
-      set unit = xdut.x.{$stage}.{$position}
-      foreach device $tails
-        save @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-      end
-      foreach device $pairs $cascodes
-        save @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      end
-      foreach device $loads
-        save @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+      foreach device $pairs
+        save @m.xdut.x.{$stage}.{$position}.{$device}.{$model}[id]
       end
     end
   end
-  save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an) v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn)
+  save v(outp) v(outn) v(xdut.v2ap) v(xdut.v2an) v(xdut.v3ap) v(xdut.v3an) v(xdut.v2bp) v(xdut.v2bn) v(xdut.v3bp) v(xdut.v3bn) i(vdd)
 
   * 1 us window after 0.2 us of settling
-  * A 200 ps step is 50 points a period. Against 100 ps it moved im3 by 0.03 dB and the margins by
-  * 0.2 mV at tt, in half the time.
+  * A 200 ps step is 50 points a period. Against 100 ps it moved im3 by 0.03 dB at tt, in half
+  * the time.
   tran 200p 1.2u 0.2u 200p
   let vout = v(outp) - v(outn)
 
-  * smallest margin over the window, by device group: tail, pair, cascode, load
-  let worst = vector(4) * 0 + 9
+  * drain-current swing of the input device that swings most, relative to its mean
+  let swing_ratio = 0
   foreach stage xa xb
     foreach position xi1 xi2
-      set unit = xdut.x.{$stage}.{$position}
-      foreach device $tails
-        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-        let worst[0] = min(worst[0], vecmin(margin))
-      end
       foreach device $pairs
-        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-        let worst[1] = min(worst[1], vecmin(margin))
-      end
-      foreach device $cascodes
-        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-        let worst[2] = min(worst[2], vecmin(margin))
-      end
-      foreach device $loads
-        let margin = abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$unit}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-        let worst[3] = min(worst[3], vecmin(margin))
+        let drain = @m.xdut.x.{$stage}.{$position}.{$device}.{$model}[id]
+        meas tran idmin min drain from=0.2u to=1.2u
+        meas tran idmax max drain from=0.2u to=1.2u
+        meas tran idavg avg drain from=0.2u to=1.2u
+        if (idmax - idmin) / idavg > swing_ratio
+          let swing_ratio = (idmax - idmin) / idavg
+          let pair_min = 1000 * idmin
+          let pair_max = 1000 * idmax
+          let pair_avg = 1000 * idavg
+        end
       end
     end
   end
-  let tail_mv = 1000 * worst[0]
-  let pair_mv = 1000 * worst[1]
-  let cascode_mv = 1000 * worst[2]
-  let load_mv = 1000 * worst[3]
-  let sat_mv = min(min(tail_mv, pair_mv), min(cascode_mv, load_mv))
-  echo "tail_margin_mv = $&tail_mv"
-  echo "pair_margin_mv = $&pair_mv"
-  echo "cascode_margin_mv = $&cascode_mv"
-  echo "load_margin_mv = $&load_mv"
-  echo "sat_margin_mv = $&sat_mv"
+  echo "pair_id_min_ma = $&pair_min"
+  echo "pair_id_max_ma = $&pair_max"
+  echo "pair_id_avg_ma = $&pair_avg"
+
+  * supply current at the test
+  meas tran isupply avg i(vdd) from=0.2u to=1.2u
+  let idd_test = -1000 * isupply
+  echo "idd_test_ma = $&idd_test"
 
   * peak differential swing of each resonator node, both tones together
   foreach node v2a v3a v2b v3b

@@ -1,4 +1,4 @@
-* main: whole filter from a supply ramp, 100 MHz channel against a 300 MHz tone
+* main: whole filter from a supply ramp, 100 MHz channel against a tone near 300 MHz
 .include design/integrator.spice
 .include design/biquad.spice
 .include design/nonet.spice
@@ -33,10 +33,13 @@ rd5 d5s d5 1k
 rrange ranges range 1k
 
 * 100 ohm differential source
+* The blocker sits at 295 MHz, not 300, because the filter's own third harmonic of the channel lands
+* at 300 MHz in a fixed phase with it. Over the 200 ns window both tones and the harmonic are whole
+* periods (20, 59 and 60), so the correlation keeps them apart.
 vsp sp 0 dc 0 ac 0.5 sin(0 25m 100e6)
-vsp3 sp3 0 sin(0 25m 300e6)
+vsp3 sp3 0 sin(0 25m 295e6)
 vsn sn 0 dc 0 ac -0.5 sin(0 -25m 100e6)
-vsn3 sn3 0 sin(0 -25m 300e6)
+vsn3 sn3 0 sin(0 -25m 295e6)
 rsp sp3x inp 50
 esp sp3x sp sp3 0 1
 rsn sn3x inn 50
@@ -71,8 +74,8 @@ alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter @vdd[pwl] = [ 0 0 20e-9 $supply ]
 
 
-  * 20 ns ramp, then 1 us for the bias, bank and CMFB to settle; 10 periods of 100 MHz measured
-  tran 100p 1.12u 1.02u 100p uic
+  * 20 ns ramp, then 1 us for the bias, bank and CMFB to settle; 200 ns measured
+  tran 100p 1.22u 1.02u 100p uic
   let vout = v(outp) - v(outn)
   linearize vout
   wrdata tones.txt vout

@@ -81,8 +81,9 @@ switch -- $mode {
         puts [format "im3_dbc = %.3f" [decibels [expr {$tone > 0 ? $product / $tone : 0}]]]
     }
     rej3 {
+        # the blocker is off 300 MHz, so the channel's own third harmonic does not add to it
         set channel [amplitude $times $values 100e6]
-        set third [amplitude $times $values 300e6]
+        set third [amplitude $times $values 295e6]
         puts [format "rej3_db = %.3f" [decibels [expr {$third > 0 ? $channel / $third : 0}]]]
     }
     spectrum {

@@ -30,8 +30,8 @@ the 3.8 dB that the plan's square-law solve promised. The best of them (quad 1.3
 ratio 0.5) on the whole filter gave -11.5 dBc at tt and -9.9 at ff_cold. A narrower quad at twice
 the current, which halves Gm/I, made one unit worse (-30.7 dBc) and raised its noise factor from
 3.2 to 10. The same unit with the quad replaced by an ideal 74 Ohm resistor, at the same Gm/I,
-gave -42.4 dBc: the quad's devices carry little of the unit's input swing, so the unit behaves
-close to a bare pair. There was no current to free for wider devices: the filter draws 23.5 mA of
+gave -42.4 dBc at those tones, which is one unit at 105 mV per tone, not the filter at its node
+swing (see "What limits it" below). There was no current to free for wider devices: the filter draws 23.5 mA of
 its 24 mA, after the buffer had already given up 0.8 mA to the noise row.
 
 ## Attempt 3: gain moved between the biquads
@@ -50,15 +50,48 @@ variant is a schematic, so the integrator there has no wire loads), it gave -16.
 gain at 100 MHz, 29.8 nV/rtHz and 39.7 mA at tt (`make im3-budget`, 2026-12-20). The target exits
 non-zero, because the variant misses the gain, noise and current rows, as expected.
 
+## What limits it
+The input devices' current modulation sets the figure, not the quad's shape. In the im3 bench at
+tt the input device that swings most, in an integrator's range-L unit, carries 0.45 to 1.61 mA
+about a mean of 1.03 mA, so its current moves by more than half its bias. That swing is the unit's
+Gm/I (3.04 /V) times the node's peak differential swing (181 to 206 mV at tt): at this level the
+unit is no longer a small-signal transconductor, whatever degenerates it. Halving the IM3 products
+takes either half the swing or half the Gm/I, because a unit's IM3 goes as (Gm/I times swing)
+squared.
+
+`make im3-linear` measures how much the quad itself costs. It runs the filter at tt twice on the
+integrator's schematic, once as designed and once with every quad replaced by linear resistors of
+the same conductance (74 Ohm per unit at k = 1, `benches/im3_linear.patch`).
+
+| Figure at tt | Schematic | Quads linear |
+|---|---|---|
+| output IM3 (dBc) | -11.5 | -15.2 |
+| gain at 100 MHz (dB) | 7.5 | 8.0 |
+| input device current, min to max (mA) | 0.45 to 1.61 | 0.35 to 1.72 |
+| peak swing v2a, v2b (mV differential) | 205, 176 | 249, 209 |
+
+A linear degeneration gains 3.7 dB, and the nodes then swing harder, so the pair's current moves
+even more. The 9 dB that this note once credited to a linear degeneration came from one unit at
+two tones of 105 mV, not from the filter at its own node swing.
+
+The filter draws 13.5 mA in range L at the test (im3 bench, `idd_test_ma`), which leaves about
+10.5 mA of the 24 mA idle. `make im3-budget` spends about that on the resonator units (twice the
+current at half the Gm/I, 22.2 mA at the test in range L) and gives -16.2 dBc at tt, 5.3 dB
+better. Its doubled loads double the node losses, so the gain at 100 MHz falls to 1.8 dB, under its
+3 dB floor, and the noise rises to 29.8 nV/rtHz. The idle current buys about 5 dB at best and
+leaves the row about 19 dB short. Closing the 24 dB from -10.9 dBc needs four times less
+modulation at the same swing, that is four times the current in every resonator unit, about
+32 mA for the range-L units alone against their 8 mA today.
+
 ## Where it stands
-The landed design, whose vcasc line differs slightly from the starting point's, gave -9.97 dBc at
-ss_cold and -10.5 at tt on the schematic, and gives -9.74 and -10.86 with the integrator extracted
-(CI run of 9dcd942). The best figure at all is -11.2 dBc at the worst
-corner (attempt 1, which fails the noise row). The unit, not the current,
-is the limit: a linear degeneration would give about 9 dB, and the rest would still need the
-current that the plan estimated. The row stays pending with this analysis.
+The landed design gives -9.74 dBc at ss_cold and -10.86 at tt with the integrator extracted (CI
+run of a4847d6). The best figure at all is -11.2 dBc at the worst corner (attempt 1, which fails
+the noise row). The rows im3 and im3_mismatch are marked out of reach in the specification's
+limits with the three attempts, and stay pending with this analysis.
 
 The attempt figures are from development runs on copies of the design at tt, ff_cold, ss_cold and
 ss_hot on 2026-12-20, which are not kept in the project, with the bias block's earlier vcasc line
 (a sink on vcm); the starting point's IM3 figures equal those of `signoff sim` on the same design.
-The figures of the landed design are in the specification table of the Nonet-Tracker datasheet.
+The figures of "What limits it" are from `signoff sim` runs of the im3 bench at tt on commit
+b28164e's design with the bench of this change (the current and supply prints), and from
+`make im3-linear` and `make im3-budget` on the same tree, all on 2026-12-20.

@@ -15,7 +15,7 @@ Vgs), so I*R is too high at ff_hot and too low at ss_hot.
 The cascodes are twice as wide (96 um at k = 1), which moves the balance towards the pair by
 about 30 mV, and the vcasc offset is smaller. The smallest margins with the swing applied are now
 59 mV (pair, ss_hot) and 70 mV (cascode, ff_hot),
-printed by the im3 bench as `sat_margin_mv` and held to 50 mV by the row cell_headroom. A vcasc
+printed by the im3 bench (now by the headroom bench) as `sat_margin_mv` and held to 50 mV by the row cell_headroom. A vcasc
 offset taken as a fraction of the pair replica's Vgs would track the window better; it was not
 built.
 
