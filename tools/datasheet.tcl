@@ -28,6 +28,7 @@ lassign $argv run_root run_name
 set run_root [file normalize $run_root]
 set spec [file join $run_root build signoff nonet spec]
 set cell_spec [file join $run_root build signoff integrator spec]
+set crossed_spec [file join $run_root build signoff crossed spec]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set out [file join $root doc datasheet]
 set work [file join $root build datasheet]
@@ -55,7 +56,7 @@ proc spec_rows {path} {
     return $rows
 }
 set figures [dict create]
-foreach file {signoff/nonet.limits.toml signoff/nonet.toml signoff/integrator.toml} {
+foreach file {signoff/nonet.limits.toml signoff/nonet.toml signoff/integrator.toml signoff/crossed.toml} {
     foreach {about figure} [spec_rows [file join $root $file]] {
         dict set figures $about $figure
     }
@@ -97,15 +98,19 @@ proc table_rows {path} {
     return $rows
 }
 
-set table "| Row | Limit | Worst | Unit | Corner | Source | Status |\n|---|---|---|---|---|---|---|\n"
+set header "| Row | Limit | Worst | Unit | Corner | Source | Status |\n|---|---|---|---|---|---|---|\n"
+set table $header
+set crossed_table $header
 set missed {}
-foreach {path cell} [list [file join $spec table.md] 0 [file join $cell_spec table.md] 1] {
+set stretch {}
+foreach {path kind} [list [file join $spec table.md] filter [file join $cell_spec table.md] cell \
+        [file join $crossed_spec table.md] crossed] {
     foreach row [table_rows $path] {
         lassign $row about limit worst unit where least greatest status
         if {![dict exists $figures $about]} {
             fail "no configuration row has the text '$about'"
         }
-        set source [source_of [dict get $figures $about] $cell]
+        set source [source_of [dict get $figures $about] [expr {$kind eq "cell"}]]
         regsub { on the schematic} $status {} status
         switch -- $source {
             "RTL on the model" { set where "every corner's model" }
@@ -115,9 +120,18 @@ foreach {path cell} [list [file join $spec table.md] 0 [file join $cell_spec tab
         if {[string match "the bounding box*" $where]} {
             set where "layout"
         }
-        append table "| $about | $limit | $worst | $unit | $where | $source | $status |\n"
-        if {[string match "missed*" $status] && ![string match "*stretch*" $status]} {
-            lappend missed $about $worst $unit $where
+        set line "| $about | $limit | $worst | $unit | $where | $source | $status |\n"
+        if {$kind eq "crossed"} {
+            append crossed_table $line
+        } else {
+            append table $line
+        }
+        if {[string match "missed*" $status]} {
+            if {[string match "*stretch*" $status]} {
+                lappend stretch $about $worst $unit $where
+            } else {
+                lappend missed $about $worst $unit $where
+            }
         }
     }
 }
@@ -228,14 +242,17 @@ plot::png [file join $out im3_spectrum.png] "Output spectrum, two tones at 99 an
 
 # page
 set text [read_file [file join $root doc datasheet.in]]
-set missed_text ""
-foreach {about worst unit where} $missed {
-    append missed_text "- $about: $worst $unit at $where.\n"
+proc bullet_list {rows empty} {
+    set text ""
+    foreach {about worst unit where} $rows {
+        append text "- $about: $worst $unit at $where.\n"
+    }
+    return [expr {$text eq "" ? $empty : $text}]
 }
-if {$missed_text eq ""} {
-    set missed_text "Every binding row is met.\n"
-}
-set text [string map [list @RUN@ $run_name @TABLE@ $table @MISSED@ $missed_text] $text]
+set missed_text [bullet_list $missed "Every binding row is met.\n"]
+set stretch_text [bullet_list $stretch "Every stretch row is met.\n"]
+set text [string map [list @RUN@ $run_name @TABLE@ $table @CROSSED_TABLE@ $crossed_table \
+    @MISSED@ $missed_text @STRETCH@ $stretch_text] $text]
 set channel [open [file join $root doc datasheet.md] w]
 puts -nonewline $channel $text
 close $channel
