@@ -367,13 +367,18 @@ proc cap_bank {} {
 
     # rows below the array
     set switch_y -4.49
+    # Each pair of bit lines lies between two vss lines (the switches' tap rail above, then
+    # shields), 0.4 um off each. Before, xp5 ran beside the tap rail and xn4 beside the
+    # pulls' vdd rail, which gave xn4 9 fF to vdd against 0.5 fF on xp4.
     set shared {}
     dict for {b n} $pairs { if {$n > 1} { lappend shared $b } }
     set line_y [dict create]
-    set y -9.0
+    set shield_y {}
+    set y [expr {$switch_y - 3.655 - 0.3 - 0.4 - 0.25}]
     foreach b [lsort -decreasing $shared] {
         dict set line_y $b [list $y [expr {$y - 0.9}]]
-        set y [expr {$y - 1.8}]
+        lappend shield_y [expr {$y - 1.8}]
+        set y [expr {$y - 2.7}]
     }
     set pull_y [expr {$y - 1.6}]
     set code_y [dict create]
@@ -428,8 +433,13 @@ proc cap_bank {} {
         # top plates to the buses, p on metal4 and n on metal5 over its column
         set col_top [expr {$b eq "mixed" ? $mixed_top : $bank_rows * $py}]
         rect metal4 [expr {$col_p + $centre - 1.5}] [expr {$col_top - 2.0}] [expr {$col_p + $centre + 1.5}] [expr {$pbus_y + 1.0}]
-        vwire metal5 [expr {$col_n + $centre}] 2.0 [expr {$nbus_y + 1.0}] 2.0
-        foreach yc $centres { via via4 [expr {$col_n + $centre}] $yc 1.2 1.2 }
+        # The n riser takes one via4 on the top unit and leaves the rest of the column to its
+        # metal4 sheet, as the p side does. A metal5 strap down the whole column gave outn
+        # 60 fF more to the substrate than outp in the flat extraction, and the filter turned
+        # supply ripple into differential signal through it.
+        set riser_y [lindex $centres end]
+        vwire metal5 [expr {$col_n + $centre}] [expr {$riser_y - 1.0}] [expr {$nbus_y + 1.0}] 2.0
+        via via4 [expr {$col_n + $centre}] $riser_y 1.2 1.2
 
         # switch of the lowest bit, under the pair
         set spec [dict get $bank_bit $low]
@@ -477,7 +487,7 @@ proc cap_bank {} {
     }
 
     # supply rails joined on the left
-    foreach {net x ys} [list vss -3.0 [list [expr {$pull_y - 7.515}] [expr {$switch_y - 3.655}] [expr {$top_switch_y + 3.655}] [expr {$top_pull_y - 7.515}]] \
+    foreach {net x ys} [list vss -3.0 [lsort -real [concat [list [expr {$pull_y - 7.515}] [expr {$switch_y - 3.655}] [expr {$top_switch_y + 3.655}] [expr {$top_pull_y - 7.515}]] $shield_y]] \
                              vdd -4.0 [list [expr {$pull_y + 1.285}] [expr {$top_pull_y + 1.285}]]] {
         vwire metal3 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.6
         foreach y $ys { via via2 $x $y 0.4 0.4 }
@@ -486,12 +496,15 @@ proc cap_bank {} {
     }
 
     # code lines, bit lines, buses
+    set line_end 0
     dict for {b ys} $line_y {
         set xs {}
         set j 0
         foreach bit $bank_order { if {$bit eq $b} { lappend xs [expr {(2 * $j + 1) * $px}] }; incr j }
         foreach y $ys { hwire metal2 [expr {[lindex $xs 0] - 7.0}] [expr {[lindex $xs end] + 13.0}] $y 0.5 }
+        set line_end [expr {max($line_end, [lindex $xs end] + 13.0)}]
     }
+    foreach y $shield_y { hwire metal2 -3.3 $line_end $y 0.5 }
     dict for {b y} $code_y {
         hwire metal2 $left [expr {$width + 2.0}] $y 0.5
         pin d$b metal2 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}]
@@ -534,7 +547,7 @@ proc row_extent {model w} {
     return [list [expr {$w / 2.0 + $contact_gap + 1.55}] [expr {$w / 2.0 + $contact_gap + 0.95}]]
 }
 
-proc mrow {x0 y items rail rail_x} {
+proc mrow {x0 y items rail rail_x {first_rail top}} {
     global target
     lassign [lindex $items 0] model W L nf
     set w [grid [expr {double($W) / $nf}]]
@@ -623,12 +636,14 @@ proc mrow {x0 y items rail rail_x} {
     set ties {}
     foreach item $items dev $active {
         set tie [gate_bars $dev]
-        set rail_y [expr {[lindex $item 6] eq [lindex $gates 0] ? $top_rail : $bottom_rail}]
+        set rail_y [expr {([lindex $item 6] eq [lindex $gates 0]) == ($first_rail eq "top") ? $top_rail : $bottom_rail}]
         vwire metal1 $tie [expr {min($rail_y, [dict get $dev bottom_y])}] [expr {max($rail_y, [dict get $dev top_y])}] 0.3
         via via1 $tie $rail_y
         lappend ties $tie
     }
-    foreach net $gates rail_y [list $top_rail $bottom_rail] {
+    set rails [list $top_rail $bottom_rail]
+    if {$first_rail ne "top"} { set rails [lreverse $rails] }
+    foreach net $gates rail_y $rails {
         if {$net eq ""} { continue }
         set trunk_x [dict get $target $net]
         hwire metal2 [expr {min([lindex $ties 0], $trunk_x) - 0.2}] [expr {max([lindex $ties end], $trunk_x) + 0.2}] $rail_y 0.3
@@ -686,7 +701,10 @@ proc gm_unit {k} {
     set widest 0
     foreach {name items} $rows { set widest [expr {max($widest, [row_width $items])}] }
     set channel [expr {$x0 + $widest + 1.0}]
-    set order {vss vdd outn outp cn cp sa sb ma mb inp inn vcas gt gl vbn vcmfb en enb}
+    # The two halves sit mirrored between the vss trunk and a second one (shield), so that
+    # each p trunk has the same neighbours as its n trunk. Before, inn ran beside vcas
+    # (19 fF) and outn beside vdd.
+    set order {vdd vss outn cn sa inp inn sb cp outp shield ma mb vcas gt gl vbn vcmfb en enb}
     set i 0
     foreach net $order { dict set target $net [expr {$channel + 0.9 * $i}]; incr i }
     set channel_end [expr {$channel + 0.9 * $i}]
@@ -698,7 +716,9 @@ proc gm_unit {k} {
         lassign [row_extent $model [expr {double($W) / $nf}]] below above
         set yc [expr {$y + $below}]
         set rail [expr {$name eq "loads" ? "vdd" : "vss"}]
-        set row [mrow $x0 $yc $items $rail -1.0]
+        # The cascodes' vcas rail goes below the row, beside the loads' gl rail. Above it,
+        # it faced the pair's inn rail alone.
+        set row [mrow $x0 $yc $items $rail -1.0 [expr {$name eq "cascode" ? "bottom" : "top"}]]
         if {$name eq "loads"} {
             set nwell_top [expr {$yc + $above - 0.3}]
             rect nwell [expr {$x0 - 1.2}] [expr {[dict get $row bottom] - 0.3}] [expr {[dict get $row right] + 0.6}] $nwell_top
@@ -712,10 +732,14 @@ proc gm_unit {k} {
     vwire metal1 -1.0 -0.9 $loads_top 1.0
     vwire metal1 -1.0 [expr {$loads_top + 1.4}] [expr {$rows_top + 15.0}] 1.0
     foreach net {vdd vss} line [list -0.6 [expr {$rows_top + 0.2}]] {
-        hwire metal2 -1.4 [expr {[dict get $target $net] + 0.2}] $line 0.4
+        set far [expr {$net eq "vss" ? "shield" : $net}]
+        hwire metal2 -1.4 [expr {[dict get $target $far] + 0.2}] $line 0.4
         via via1 -1.0 $line 0.6 0.26
         to_trunk $net $line
     }
+    to_trunk shield [expr {$rows_top + 0.2}]
+    to_trunk shield 0.0
+    to_trunk vss 0.0
     pin vdd metal1 -1.4 0.0 -0.6 0.5
     pin vss metal1 -1.4 [expr {$rows_top - 0.5}] -0.6 $rows_top
 
@@ -969,7 +993,10 @@ proc integrator {bank unit_l unit_h cmfb} {
     set right [expr {max($bank_width + 2.0, $cmfb_x + 16.0)}]
 
     # lines across the top
-    set names {vss vdd inp inn vcas vbn vcmfb rng rngb vcm vbnc senp senn}
+    # Each differential pair lies between two vss lines, so that its p and n lines see the
+    # same neighbours. With inp beside vdd and inn beside vcas, and senp beside vbnc, the
+    # lines alone cost the filter 10 dB of supply rejection.
+    set names {vdd vss inp inn shield_in senp senn shield_sen vcas vbn vcmfb rng rngb vcm vbnc}
     set y0 [expr {$unit_y + max([dict get $unit_l height], [dict get $unit_h height]) + 2.0}]
     set y $y0
     foreach net $names {
@@ -977,7 +1004,7 @@ proc integrator {bank unit_l unit_h cmfb} {
         set y [expr {$y + $width / 2.0}]
         dict set line $net $y
         hwire metal4 -9.0 $right $y $width
-        if {$net ni {vss vdd}} { port $net metal4 -9.0 [expr {$y - 0.5}] -8.0 [expr {$y + 0.5}] }
+        if {$net ni {vss vdd shield_in shield_sen}} { port $net metal4 -9.0 [expr {$y - 0.5}] -8.0 [expr {$y + 0.5}] }
         set y [expr {$y + $width / 2.0 + 0.6}]
     }
 
@@ -988,9 +1015,15 @@ proc integrator {bank unit_l unit_h cmfb} {
 
     # supply spine over the bank's own supply lines (vdd at x = -4, vss at -3)
     foreach net {vdd vss} x1 {-6.3 -3.3} x2 {-3.7 -1.0} {
-        rect metal3 $x1 0.0 $x2 [expr {[dict get $line $net] + 0.5}]
+        set ends [expr {$net eq "vss" ? "shield_sen" : $net}]
+        rect metal3 $x1 0.0 $x2 [expr {[dict get $line $ends] + 0.5}]
         via via3 [expr {($x1 + $x2) / 2.0}] [dict get $line $net] [expr {$x2 - $x1 - 0.3}] 1.4
         port $net metal3 $x1 0.0 $x2 1.0
+    }
+
+    # shields on the vss spine
+    foreach net {shield_in shield_sen} {
+        via via3 -2.15 [dict get $line $net] 2.0 0.5
     }
     set strap [expr {$unit_y - 2.3}]
     hwire metal2 -6.3 [expr {$unit_hx - 0.5}] $strap 2.4
