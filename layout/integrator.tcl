@@ -391,6 +391,7 @@ proc cap_bank {} {
     set nbus_y [expr {$top + 26.2}]
 
     set seen {}
+    set drawn [dict create]
     set j 0
     foreach b $bank_order {
         set centre_x [expr {(2 * $j + 1) * $px}]
@@ -450,10 +451,19 @@ proc cap_bank {} {
             diffcov $bank_switch_cover viasrc $bank_switch_cover viadrn $bank_switch_cover]
         sd_bar $device 0 [expr {$switch_y + 0.9}] $strip_p $strip_n
         sd_bar $device 1 [expr {$switch_y - 0.9}] $strip_p $strip_n
-        rect metal3 [expr {$strip_p - 0.26}] [expr {$switch_y + 0.6}] [expr {$strip_p + 0.26}] 0.6
-        via via2 $strip_p [expr {$switch_y + 0.9}] 0.4 0.3
-        rect metal3 [expr {$strip_n - 0.26}] [expr {$switch_y - 1.2}] [expr {$strip_n + 0.26}] 0.6
-        via via2 $strip_n [expr {$switch_y - 0.9}] 0.4 0.3
+
+        # Every second switch of a bit takes xn on its outer stripes. An even finger count
+        # has one stripe more of one kind, and with xp on it in all of them bits 4 and 5
+        # had 5 um2 more junction on xp than on xn, the larger half of what was left of
+        # the supply rejection's loss.
+        dict incr drawn $low
+        set swapped [expr {[dict get $drawn $low] % 2 == 0}]
+        set bar_p [expr {$switch_y + ($swapped ? -0.9 : 0.9)}]
+        set bar_n [expr {$switch_y + ($swapped ? 0.9 : -0.9)}]
+        rect metal3 [expr {$strip_p - 0.26}] [expr {$bar_p - 0.3}] [expr {$strip_p + 0.26}] 0.6
+        via via2 $strip_p $bar_p 0.4 0.3
+        rect metal3 [expr {$strip_n - 0.26}] [expr {$bar_n - 0.3}] [expr {$strip_n + 0.26}] 0.6
+        via via2 $strip_n $bar_n 0.4 0.3
         set gate_x [gate_bars $device]
         set right [dict get $device right]
         tap p [expr {$gate_x + 0.8}] [expr {$switch_y - 3.74}] $right [expr {$switch_y - 3.57}]
@@ -465,7 +475,7 @@ proc cap_bank {} {
 
         # pairs of one bit joined on lines under the switches
         if {[dict exists $line_y $low]} {
-            foreach line [dict get $line_y $low] bar [list [expr {$switch_y + 0.9}] [expr {$switch_y - 0.9}]] dx {10.0 12.0} {
+            foreach line [dict get $line_y $low] bar [list $bar_p $bar_n] dx {10.0 12.0} {
                 set x [expr {$gate_x + $dx}]
                 rect metal3 [expr {$x - 0.2}] $line [expr {$x + 0.2}] $bar
                 via via2 $x $bar 0.3 0.3
@@ -477,8 +487,8 @@ proc cap_bank {} {
         if {$low ni $seen} {
             lappend seen $low
             set pulls [bank_pulls [expr {$gate_x + 11.2}] $pull_y $left [expr {$width + 2.0}]]
-            foreach {x y} [dict get $pulls xp] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$switch_y + 0.9}]; via via2 $x [expr {$switch_y + 0.9}] 0.3 0.3 }
-            foreach {x y} [dict get $pulls xn] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$switch_y - 0.9}]; via via2 $x [expr {$switch_y - 0.9}] 0.3 0.3 }
+            foreach {x y} [dict get $pulls xp] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $bar_p; via via2 $x $bar_p 0.3 0.3 }
+            foreach {x y} [dict get $pulls xn] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $bar_n; via via2 $x $bar_n 0.3 0.3 }
             set pull_gate [dict get $pulls gate]
             vwire metal1 $pull_gate $code [expr {$pull_y - 6.8}] 0.3
             via via1 $pull_gate $code
