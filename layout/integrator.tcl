@@ -136,6 +136,13 @@ proc tap {kind x1 y1 x2 y2} {
     rect metal1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
 }
 
+# Boxes to label in the rendered layout, in the integrator's coordinates
+set marks {}
+proc mark {text x1 y1 x2 y2} {
+    global marks
+    lappend marks [list $text $x1 $y1 $x2 $y2]
+}
+
 proc place {cell x y {orient 0}} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     if {$orient eq "0"} {
@@ -404,12 +411,14 @@ proc cap_bank {} {
             mim_column $unit_w $unit_l $bank_rows $col_p 0
             set centres [mim_column $unit_w $unit_l $bank_rows $col_n 0]
             set low $b
+            mark "bit $b" [expr {$centre_x - $px}] 0 [expr {$centre_x + $px}] [expr {$bank_rows * $py}]
         } else {
             set centres {}
             foreach part {2 1 0} {
                 set n [lindex [dict get $bank_bit $part] 0]
                 mim_column $unit_w $unit_l $n $col_p [dict get $segment_y $part]
                 lappend centres {*}[mim_column $unit_w $unit_l $n $col_n [dict get $segment_y $part]]
+                mark "bit $part" [expr {$centre_x - $px}] [dict get $segment_y $part] [expr {$centre_x + $px}] [expr {[dict get $segment_y $part] + $n * $py}]
             }
             # one sheet per column over the gaps
             foreach col [list $col_p $col_n] {
@@ -734,6 +743,7 @@ proc gm_unit {k} {
             rect nwell [expr {$x0 - 1.2}] [expr {[dict get $row bottom] - 0.3}] [expr {[dict get $row right] + 0.6}] $nwell_top
             set loads_top [dict get $row top]
         }
+        dict set row_box $name [list $x0 [dict get $row bottom] [dict get $row right] [dict get $row top]]
         set y [expr {[dict get $row top] + ($name eq "loads" ? 1.4 : 0.35)}]
     }
     set rows_top $y
@@ -792,7 +802,7 @@ proc gm_unit {k} {
         set trunk_x [dict get $target $net]
         pin $net metal3 [expr {$trunk_x - 0.2}] 0.0 [expr {$trunk_x + 0.2}] 0.4
     }
-    return [dict create width [expr {$mim_x + [dict get $geo half] + 0.5}] height $top]
+    return [dict create width [expr {$mim_x + [dict get $geo half] + 0.5}] height $top rows $row_box]
 }
 
 # Enable switches, nfets M13, M11 and M12 over a tap and pfets M14 and M15 in
@@ -1000,6 +1010,13 @@ proc integrator {bank unit_l unit_h cmfb} {
     place bank_core 0 0
     place unit_l $unit_lx $unit_y
     place unit_h $unit_hx $unit_y
+    foreach {text first last} {"input pair" pair_a pair_b "triode quad" quad_a quad_b} {
+        lassign [dict get $unit_l rows $first] x1 y1
+        lassign [dict get $unit_l rows $last] - - x2 y2
+        mark $text [expr {$unit_lx + $x1}] [expr {$unit_y + $y1}] [expr {$unit_lx + $x2}] [expr {$unit_y + $y2}]
+    }
+    mark "range-L unit" $unit_lx $unit_y [expr {$unit_lx + [dict get $unit_l width]}] [expr {$unit_y + [dict get $unit_l height]}]
+    mark "range-H unit" $unit_hx $unit_y [expr {$unit_hx + [dict get $unit_h width]}] [expr {$unit_y + [dict get $unit_h height]}]
     set right [expr {max($bank_width + 2.0, $cmfb_x + 16.0)}]
 
     # lines across the top
@@ -1131,6 +1148,12 @@ if {[catch {
     # checks write theirs separately.
     load integrator
     gds write integrator.gds
+    set out [open integrator_marks.txt w]
+    foreach item $marks {
+        lassign $item text x1 y1 x2 y2
+        puts $out [format "%s\t%.2f\t%.2f\t%.2f\t%.2f" $text $x1 $y1 $x2 $y2]
+    }
+    close $out
 } err]} {
     puts stderr "integrator.tcl: $err"
     puts stderr $errorInfo
