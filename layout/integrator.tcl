@@ -462,9 +462,9 @@ proc cap_bank {} {
         sd_bar $device 1 [expr {$switch_y - 0.9}] $strip_p $strip_n
 
         # Every second switch of a bit takes xn on its outer stripes. An even finger count
-        # has one stripe more of one kind, and with xp on it in all of them bits 4 and 5
-        # had 5 um2 more junction on xp than on xn, the larger half of what was left of
-        # the supply rejection's loss.
+        # has one stripe more of one kind, and with xp on it in every switch, bit 5 had
+        # 5.3 um2 more junction on xp than on xn (bit 4 2.7 um2). Off at the channel's code,
+        # that was most of the supply rejection still missing once the wiring matched.
         dict incr drawn $low
         set swapped [expr {[dict get $drawn $low] % 2 == 0}]
         set bar_p [expr {$switch_y + ($swapped ? -0.9 : 0.9)}]
