@@ -96,10 +96,11 @@ The shields add 3.2 um of lines at the top of the cell and 1.8 um under the bank
 gains one trunk (0.9 um). The total capacitance on outn fell by 84 fF, mostly with the metal5
 strap, which lowered the node load at code 0.
 
-| Figure | Before (ced64c6) | After (63ede8b, 4bfd26c) |
+| Figure | Before (ced64c6) | After (9ceead0, 4bfd26c) |
 |---|---|---|
 | Area of one integrator | 96838 um2 | 98015 um2 (at most 120000) |
 | Node load at code 0, range H, ss_hot | 3772.2 fF | 3726.4 fF (at most 4120) |
+| Range L unity-gain frequency at code 0, ss_hot | 217.38 MHz | 220.02 MHz |
 | Range H top at ss_hot | 339.08 MHz | 342.65 MHz |
 | Gain at 100 MHz, tt and ss_hot | 8.38, 3.91 dB | 8.39, 3.93 dB |
 | Third-harmonic rejection at 100 MHz, tt and ss_hot | 48.04, 42.94 dB | 48.01, 42.68 dB |
@@ -118,12 +119,19 @@ Each run was on 2026-12-20, in the helper run folder `/work/runs/layout`, with `
 | psrr before, tt and ss_hot | `signoff sim signoff/nonet.toml psrr --corner C --samples 0 -j 2` | ced64c6, bench as in c1210e7 |
 | psrr, range and ac before, other corners | `signoff sim signoff/nonet.toml B --corner C --samples 0 -j 1` | ced64c6, bench as in c1210e7 |
 | Integrator before | `signoff run signoff/integrator.toml` | ced64c6 |
-| Integrator after | `signoff run signoff/integrator.toml` | 63ede8b |
+| Integrator after | `signoff run signoff/integrator.toml` | 63ede8b, and again on 9ceead0 |
 | psrr, range and ac after | `signoff sim signoff/nonet.toml B --corner C --samples 0 -j 1` | 4bfd26c (same layout as 63ede8b) |
 
 The experiments on averaged capacitors ran the same psrr command on edited copies of the
-extraction. They only located the cause, and no figure above comes from them except the 53.9,
-48.6 and 60.5 dB named as such.
+extraction. They only located the cause, and no figure above comes from them except the 53.9
+and 60.5 dB named as such. The 48.6 dB at ss_hot was the layout of c1210e7, before the switches
+were changed.
+
+What is left at ss_cold, the worst corner, is shared between the wiring and bits 0 to 3. With
+every mirrored capacitor pair averaged in a copy of the extraction of 4bfd26c, ss_cold gave
+61.1 dB, and with the junctions of bits 0 to 3 matched instead it gave 62.7 dB. The largest
+wiring difference left is outp against outn to vdd (4.8 fF), from the order of the loads' S/D
+bars.
 
 ## Matching as drawn
 The bank has eight column pairs. Each pair holds a p column on the left and an n column on the
