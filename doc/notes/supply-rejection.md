@@ -130,8 +130,8 @@ were changed.
 What is left at ss_cold, the worst corner, is shared between the wiring and bits 0 to 3. With
 every mirrored capacitor pair averaged in a copy of the extraction of 4bfd26c, ss_cold gave
 61.1 dB, and with the junctions of bits 0 to 3 matched instead it gave 62.7 dB. The largest
-wiring difference left is outp against outn to vdd (4.8 fF), from the order of the loads' S/D
-bars.
+wiring difference left is outp against outn to vdd (4.8 fF). Of this, 3.1 fF is inside the
+range-L unit on its own, and 1.3 fF in the bank. We have not traced it further.
 
 ## Matching as drawn
 The bank has eight column pairs. Each pair holds a p column on the left and an n column on the
