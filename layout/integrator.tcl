@@ -136,6 +136,13 @@ proc tap {kind x1 y1 x2 y2} {
     rect metal1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
 }
 
+# Boxes to label in the rendered layout, in the integrator's coordinates
+set marks {}
+proc mark {text x1 y1 x2 y2} {
+    global marks
+    lappend marks [list $text $x1 $y1 $x2 $y2]
+}
+
 proc place {cell x y {orient 0}} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     if {$orient eq "0"} {
@@ -367,13 +374,18 @@ proc cap_bank {} {
 
     # rows below the array
     set switch_y -4.49
+    # Each pair of bit lines lies between two vss lines (the switches' tap rail above, then
+    # shields), 0.4 um off each. Before, xp5 ran beside the tap rail and xn4 beside the
+    # pulls' vdd rail, which gave xn4 9 fF to vdd against 0.5 fF on xp4.
     set shared {}
     dict for {b n} $pairs { if {$n > 1} { lappend shared $b } }
     set line_y [dict create]
-    set y -9.0
+    set shield_y {}
+    set y [expr {$switch_y - 3.655 - 0.3 - 0.4 - 0.25}]
     foreach b [lsort -decreasing $shared] {
         dict set line_y $b [list $y [expr {$y - 0.9}]]
-        set y [expr {$y - 1.8}]
+        lappend shield_y [expr {$y - 1.8}]
+        set y [expr {$y - 2.7}]
     }
     set pull_y [expr {$y - 1.6}]
     set code_y [dict create]
@@ -386,6 +398,7 @@ proc cap_bank {} {
     set nbus_y [expr {$top + 26.2}]
 
     set seen {}
+    set drawn [dict create]
     set j 0
     foreach b $bank_order {
         set centre_x [expr {(2 * $j + 1) * $px}]
@@ -398,12 +411,14 @@ proc cap_bank {} {
             mim_column $unit_w $unit_l $bank_rows $col_p 0
             set centres [mim_column $unit_w $unit_l $bank_rows $col_n 0]
             set low $b
+            mark "bit $b" [expr {$centre_x - $px}] 0 [expr {$centre_x + $px}] [expr {$bank_rows * $py}]
         } else {
             set centres {}
             foreach part {2 1 0} {
                 set n [lindex [dict get $bank_bit $part] 0]
                 mim_column $unit_w $unit_l $n $col_p [dict get $segment_y $part]
                 lappend centres {*}[mim_column $unit_w $unit_l $n $col_n [dict get $segment_y $part]]
+                mark "bit $part" [expr {$centre_x - $px}] [dict get $segment_y $part] [expr {$centre_x + $px}] [expr {[dict get $segment_y $part] + $n * $py}]
             }
             # one sheet per column over the gaps
             foreach col [list $col_p $col_n] {
@@ -428,8 +443,13 @@ proc cap_bank {} {
         # top plates to the buses, p on metal4 and n on metal5 over its column
         set col_top [expr {$b eq "mixed" ? $mixed_top : $bank_rows * $py}]
         rect metal4 [expr {$col_p + $centre - 1.5}] [expr {$col_top - 2.0}] [expr {$col_p + $centre + 1.5}] [expr {$pbus_y + 1.0}]
-        vwire metal5 [expr {$col_n + $centre}] 2.0 [expr {$nbus_y + 1.0}] 2.0
-        foreach yc $centres { via via4 [expr {$col_n + $centre}] $yc 1.2 1.2 }
+        # The n riser takes one via4 on the top unit and leaves the rest of the column to its
+        # metal4 sheet, as the p side does. A metal5 strap down the whole column gave outn
+        # 60 fF more to the substrate than outp in the flat extraction, and the filter turned
+        # supply ripple into differential signal through it.
+        set riser_y [lindex $centres end]
+        vwire metal5 [expr {$col_n + $centre}] [expr {$riser_y - 1.0}] [expr {$nbus_y + 1.0}] 2.0
+        via via4 [expr {$col_n + $centre}] $riser_y 1.2 1.2
 
         # switch of the lowest bit, under the pair
         set spec [dict get $bank_bit $low]
@@ -440,10 +460,19 @@ proc cap_bank {} {
             diffcov $bank_switch_cover viasrc $bank_switch_cover viadrn $bank_switch_cover]
         sd_bar $device 0 [expr {$switch_y + 0.9}] $strip_p $strip_n
         sd_bar $device 1 [expr {$switch_y - 0.9}] $strip_p $strip_n
-        rect metal3 [expr {$strip_p - 0.26}] [expr {$switch_y + 0.6}] [expr {$strip_p + 0.26}] 0.6
-        via via2 $strip_p [expr {$switch_y + 0.9}] 0.4 0.3
-        rect metal3 [expr {$strip_n - 0.26}] [expr {$switch_y - 1.2}] [expr {$strip_n + 0.26}] 0.6
-        via via2 $strip_n [expr {$switch_y - 0.9}] 0.4 0.3
+
+        # Every second switch of a bit takes xn on its outer stripes. An even finger count
+        # has one stripe more of one kind, and with xp on it in every switch, bit 5 had
+        # 5.3 um2 more junction on xp than on xn (bit 4 2.7 um2). Off at the channel's code,
+        # that was most of the supply rejection still missing once the wiring matched.
+        dict incr drawn $low
+        set swapped [expr {[dict get $drawn $low] % 2 == 0}]
+        set bar_p [expr {$switch_y + ($swapped ? -0.9 : 0.9)}]
+        set bar_n [expr {$switch_y + ($swapped ? 0.9 : -0.9)}]
+        rect metal3 [expr {$strip_p - 0.26}] [expr {$bar_p - 0.3}] [expr {$strip_p + 0.26}] 0.6
+        via via2 $strip_p $bar_p 0.4 0.3
+        rect metal3 [expr {$strip_n - 0.26}] [expr {$bar_n - 0.3}] [expr {$strip_n + 0.26}] 0.6
+        via via2 $strip_n $bar_n 0.4 0.3
         set gate_x [gate_bars $device]
         set right [dict get $device right]
         tap p [expr {$gate_x + 0.8}] [expr {$switch_y - 3.74}] $right [expr {$switch_y - 3.57}]
@@ -455,7 +484,7 @@ proc cap_bank {} {
 
         # pairs of one bit joined on lines under the switches
         if {[dict exists $line_y $low]} {
-            foreach line [dict get $line_y $low] bar [list [expr {$switch_y + 0.9}] [expr {$switch_y - 0.9}]] dx {10.0 12.0} {
+            foreach line [dict get $line_y $low] bar [list $bar_p $bar_n] dx {10.0 12.0} {
                 set x [expr {$gate_x + $dx}]
                 rect metal3 [expr {$x - 0.2}] $line [expr {$x + 0.2}] $bar
                 via via2 $x $bar 0.3 0.3
@@ -467,8 +496,8 @@ proc cap_bank {} {
         if {$low ni $seen} {
             lappend seen $low
             set pulls [bank_pulls [expr {$gate_x + 11.2}] $pull_y $left [expr {$width + 2.0}]]
-            foreach {x y} [dict get $pulls xp] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$switch_y + 0.9}]; via via2 $x [expr {$switch_y + 0.9}] 0.3 0.3 }
-            foreach {x y} [dict get $pulls xn] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$switch_y - 0.9}]; via via2 $x [expr {$switch_y - 0.9}] 0.3 0.3 }
+            foreach {x y} [dict get $pulls xp] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $bar_p; via via2 $x $bar_p 0.3 0.3 }
+            foreach {x y} [dict get $pulls xn] { rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $bar_n; via via2 $x $bar_n 0.3 0.3 }
             set pull_gate [dict get $pulls gate]
             vwire metal1 $pull_gate $code [expr {$pull_y - 6.8}] 0.3
             via via1 $pull_gate $code
@@ -477,7 +506,7 @@ proc cap_bank {} {
     }
 
     # supply rails joined on the left
-    foreach {net x ys} [list vss -3.0 [list [expr {$pull_y - 7.515}] [expr {$switch_y - 3.655}] [expr {$top_switch_y + 3.655}] [expr {$top_pull_y - 7.515}]] \
+    foreach {net x ys} [list vss -3.0 [lsort -real [concat [list [expr {$pull_y - 7.515}] [expr {$switch_y - 3.655}] [expr {$top_switch_y + 3.655}] [expr {$top_pull_y - 7.515}]] $shield_y]] \
                              vdd -4.0 [list [expr {$pull_y + 1.285}] [expr {$top_pull_y + 1.285}]]] {
         vwire metal3 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.6
         foreach y $ys { via via2 $x $y 0.4 0.4 }
@@ -486,12 +515,15 @@ proc cap_bank {} {
     }
 
     # code lines, bit lines, buses
+    set line_end 0
     dict for {b ys} $line_y {
         set xs {}
         set j 0
         foreach bit $bank_order { if {$bit eq $b} { lappend xs [expr {(2 * $j + 1) * $px}] }; incr j }
         foreach y $ys { hwire metal2 [expr {[lindex $xs 0] - 7.0}] [expr {[lindex $xs end] + 13.0}] $y 0.5 }
+        set line_end [expr {max($line_end, [lindex $xs end] + 13.0)}]
     }
+    foreach y $shield_y { hwire metal2 -3.3 $line_end $y 0.5 }
     dict for {b y} $code_y {
         hwire metal2 $left [expr {$width + 2.0}] $y 0.5
         pin d$b metal2 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}]
@@ -534,7 +566,7 @@ proc row_extent {model w} {
     return [list [expr {$w / 2.0 + $contact_gap + 1.55}] [expr {$w / 2.0 + $contact_gap + 0.95}]]
 }
 
-proc mrow {x0 y items rail rail_x} {
+proc mrow {x0 y items rail rail_x {first_rail top}} {
     global target
     lassign [lindex $items 0] model W L nf
     set w [grid [expr {double($W) / $nf}]]
@@ -623,12 +655,14 @@ proc mrow {x0 y items rail rail_x} {
     set ties {}
     foreach item $items dev $active {
         set tie [gate_bars $dev]
-        set rail_y [expr {[lindex $item 6] eq [lindex $gates 0] ? $top_rail : $bottom_rail}]
+        set rail_y [expr {([lindex $item 6] eq [lindex $gates 0]) == ($first_rail eq "top") ? $top_rail : $bottom_rail}]
         vwire metal1 $tie [expr {min($rail_y, [dict get $dev bottom_y])}] [expr {max($rail_y, [dict get $dev top_y])}] 0.3
         via via1 $tie $rail_y
         lappend ties $tie
     }
-    foreach net $gates rail_y [list $top_rail $bottom_rail] {
+    set rails [list $top_rail $bottom_rail]
+    if {$first_rail ne "top"} { set rails [lreverse $rails] }
+    foreach net $gates rail_y $rails {
         if {$net eq ""} { continue }
         set trunk_x [dict get $target $net]
         hwire metal2 [expr {min([lindex $ties 0], $trunk_x) - 0.2}] [expr {max([lindex $ties end], $trunk_x) + 0.2}] $rail_y 0.3
@@ -686,7 +720,10 @@ proc gm_unit {k} {
     set widest 0
     foreach {name items} $rows { set widest [expr {max($widest, [row_width $items])}] }
     set channel [expr {$x0 + $widest + 1.0}]
-    set order {vss vdd outn outp cn cp sa sb ma mb inp inn vcas gt gl vbn vcmfb en enb}
+    # The two halves sit mirrored between the vss trunk and a second one (shield), so that
+    # each p trunk has the same neighbours as its n trunk. Before, inn ran beside vcas
+    # (19 fF) and outn beside vdd.
+    set order {vdd vss outn cn sa inp inn sb cp outp shield ma mb vcas gt gl vbn vcmfb en enb}
     set i 0
     foreach net $order { dict set target $net [expr {$channel + 0.9 * $i}]; incr i }
     set channel_end [expr {$channel + 0.9 * $i}]
@@ -698,12 +735,15 @@ proc gm_unit {k} {
         lassign [row_extent $model [expr {double($W) / $nf}]] below above
         set yc [expr {$y + $below}]
         set rail [expr {$name eq "loads" ? "vdd" : "vss"}]
-        set row [mrow $x0 $yc $items $rail -1.0]
+        # The cascodes' vcas rail goes below the row, beside the loads' gl rail. Above it,
+        # it faced the pair's inn rail alone.
+        set row [mrow $x0 $yc $items $rail -1.0 [expr {$name eq "cascode" ? "bottom" : "top"}]]
         if {$name eq "loads"} {
             set nwell_top [expr {$yc + $above - 0.3}]
             rect nwell [expr {$x0 - 1.2}] [expr {[dict get $row bottom] - 0.3}] [expr {[dict get $row right] + 0.6}] $nwell_top
             set loads_top [dict get $row top]
         }
+        dict set row_box $name [list $x0 [dict get $row bottom] [dict get $row right] [dict get $row top]]
         set y [expr {[dict get $row top] + ($name eq "loads" ? 1.4 : 0.35)}]
     }
     set rows_top $y
@@ -712,10 +752,14 @@ proc gm_unit {k} {
     vwire metal1 -1.0 -0.9 $loads_top 1.0
     vwire metal1 -1.0 [expr {$loads_top + 1.4}] [expr {$rows_top + 15.0}] 1.0
     foreach net {vdd vss} line [list -0.6 [expr {$rows_top + 0.2}]] {
-        hwire metal2 -1.4 [expr {[dict get $target $net] + 0.2}] $line 0.4
+        set far [expr {$net eq "vss" ? "shield" : $net}]
+        hwire metal2 -1.4 [expr {[dict get $target $far] + 0.2}] $line 0.4
         via via1 -1.0 $line 0.6 0.26
         to_trunk $net $line
     }
+    to_trunk shield [expr {$rows_top + 0.2}]
+    to_trunk shield 0.0
+    to_trunk vss 0.0
     pin vdd metal1 -1.4 0.0 -0.6 0.5
     pin vss metal1 -1.4 [expr {$rows_top - 0.5}] -0.6 $rows_top
 
@@ -758,7 +802,7 @@ proc gm_unit {k} {
         set trunk_x [dict get $target $net]
         pin $net metal3 [expr {$trunk_x - 0.2}] 0.0 [expr {$trunk_x + 0.2}] 0.4
     }
-    return [dict create width [expr {$mim_x + [dict get $geo half] + 0.5}] height $top]
+    return [dict create width [expr {$mim_x + [dict get $geo half] + 0.5}] height $top rows $row_box]
 }
 
 # Enable switches, nfets M13, M11 and M12 over a tap and pfets M14 and M15 in
@@ -966,10 +1010,20 @@ proc integrator {bank unit_l unit_h cmfb} {
     place bank_core 0 0
     place unit_l $unit_lx $unit_y
     place unit_h $unit_hx $unit_y
+    foreach {text first last} {"input pair" pair_a pair_b "triode quad" quad_a quad_b} {
+        lassign [dict get $unit_l rows $first] x1 y1
+        lassign [dict get $unit_l rows $last] - - x2 y2
+        mark $text [expr {$unit_lx + $x1}] [expr {$unit_y + $y1}] [expr {$unit_lx + $x2}] [expr {$unit_y + $y2}]
+    }
+    mark "range-L unit" $unit_lx $unit_y [expr {$unit_lx + [dict get $unit_l width]}] [expr {$unit_y + [dict get $unit_l height]}]
+    mark "range-H unit" $unit_hx $unit_y [expr {$unit_hx + [dict get $unit_h width]}] [expr {$unit_y + [dict get $unit_h height]}]
     set right [expr {max($bank_width + 2.0, $cmfb_x + 16.0)}]
 
     # lines across the top
-    set names {vss vdd inp inn vcas vbn vcmfb rng rngb vcm vbnc senp senn}
+    # Each differential pair lies between two vss lines, so that its p and n lines see the
+    # same neighbours. With inp beside vdd and inn beside vcas, and senp beside vbnc, the
+    # lines alone cost the filter 10 dB of supply rejection.
+    set names {vdd vss inp inn shield_in senp senn shield_sen vcas vbn vcmfb rng rngb vcm vbnc}
     set y0 [expr {$unit_y + max([dict get $unit_l height], [dict get $unit_h height]) + 2.0}]
     set y $y0
     foreach net $names {
@@ -977,7 +1031,7 @@ proc integrator {bank unit_l unit_h cmfb} {
         set y [expr {$y + $width / 2.0}]
         dict set line $net $y
         hwire metal4 -9.0 $right $y $width
-        if {$net ni {vss vdd}} { port $net metal4 -9.0 [expr {$y - 0.5}] -8.0 [expr {$y + 0.5}] }
+        if {$net ni {vss vdd shield_in shield_sen}} { port $net metal4 -9.0 [expr {$y - 0.5}] -8.0 [expr {$y + 0.5}] }
         set y [expr {$y + $width / 2.0 + 0.6}]
     }
 
@@ -988,9 +1042,15 @@ proc integrator {bank unit_l unit_h cmfb} {
 
     # supply spine over the bank's own supply lines (vdd at x = -4, vss at -3)
     foreach net {vdd vss} x1 {-6.3 -3.3} x2 {-3.7 -1.0} {
-        rect metal3 $x1 0.0 $x2 [expr {[dict get $line $net] + 0.5}]
+        set ends [expr {$net eq "vss" ? "shield_sen" : $net}]
+        rect metal3 $x1 0.0 $x2 [expr {[dict get $line $ends] + 0.5}]
         via via3 [expr {($x1 + $x2) / 2.0}] [dict get $line $net] [expr {$x2 - $x1 - 0.3}] 1.4
         port $net metal3 $x1 0.0 $x2 1.0
+    }
+
+    # shields on the vss spine
+    foreach net {shield_in shield_sen} {
+        via via3 -2.15 [dict get $line $net] 2.0 0.5
     }
     set strap [expr {$unit_y - 2.3}]
     hwire metal2 -6.3 [expr {$unit_hx - 0.5}] $strap 2.4
@@ -1088,6 +1148,12 @@ if {[catch {
     # checks write theirs separately.
     load integrator
     gds write integrator.gds
+    set out [open integrator_marks.txt w]
+    foreach item $marks {
+        lassign $item text x1 y1 x2 y2
+        puts $out [format "%s\t%.2f\t%.2f\t%.2f\t%.2f" $text $x1 $y1 $x2 $y2]
+    }
+    close $out
 } err]} {
     puts stderr "integrator.tcl: $err"
     puts stderr $errorInfo
