@@ -50,9 +50,13 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 
 # Cell set
-# Most of the run is the router's pin access, twice, and each master costs time there. Without
-# the complex, fractional and largest cells one run took 5.6 CPU minutes instead of 8 on two threads, with the
-# same zero violations and positive slack.
+# Most of the run is the router's pin access, twice, and each master costs time there. We keep out
+# the and-or and or-and cells, four-input gates, the _0, _8 and _12 drives, inverted-input cells at
+# x1 and x2, mux2i and the clock delay buffers, and one run took 5.6 CPU minutes instead of 8 on two
+# threads, with the same zero violations and positive slack. Some named cells still reach the
+# routed block: synthesis maps adders to ha_1 and fa_1 through the platform's adder map, conb_1
+# (caught by *b_1) is the platform's tie cell, and or4bb_4 and the x4 inverted-input cells slip past
+# the patterns. CTS uses clkbuf_16, so the x16 drives are not kept out.
 export DONT_USE_CELLS = sky130_fd_sc_hd__a2* sky130_fd_sc_hd__a3* sky130_fd_sc_hd__a4* \
     sky130_fd_sc_hd__o2* sky130_fd_sc_hd__o3* sky130_fd_sc_hd__o4* \
     sky130_fd_sc_hd__*4_* sky130_fd_sc_hd__*4b_* sky130_fd_sc_hd__fa_* sky130_fd_sc_hd__ha_* \

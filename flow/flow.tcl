@@ -130,6 +130,9 @@ proc run_openroad {name script} {
         if {![regexp {^-?[0-9]+(\.[0-9]+)?$} $value]} { fail "$name gave '$value' for $key" }
         dict set found $key $value
     }
+    foreach {line key from to} [regexp -all -inline -line {^PATH (\S+) (\S+) (\S+)$} $text] {
+        dict set found ${key}_path [list $from $to]
+    }
     return $found
 }
 
@@ -166,7 +169,14 @@ foreach corner {slow fast} {
         foreach {key side} {setup max hold min} {
             set slack [worst_slack -$side]
             if {abs($slack) > 1e6} { error "no constrained $key path" }
+            set ends [find_timing_paths -path_delay $side -group_path_count 1 -sort_by_slack]
+            if {![llength $ends]} { error "no $key path to name" }
+            set worst [lindex $ends 0]
+            if {abs([get_property $worst slack] - $slack) > 1e-3} {
+                error "the first $key path has [get_property $worst slack] ns, not the worst slack $slack ns"
+            }
             puts "FIGURE $key [format %%.3f $slack]"
+            puts "PATH $key [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]"
         }
     } [list $libs] [list $odb] [list $sdc] [list $spef]]
     dict set timing $corner [run_openroad sta_$corner $script]
@@ -187,11 +197,17 @@ set unrouted [count $layout unrouted_nets layout]
 foreach corner {slow fast} {
     foreach key {setup hold} {
         set slack($key,$corner) [figure [dict get $timing $corner] $key sta_$corner]
+        set path($key,$corner) [figure [dict get $timing $corner] ${key}_path sta_$corner]
     }
 }
 
-puts "setup_slack_ns = [expr {min($slack(setup,slow), $slack(setup,fast))}]"
-puts "hold_slack_ns = [expr {min($slack(hold,slow), $slack(hold,fast))}]"
+# Worst path of each check, named beside its figure
+foreach key {setup hold} {
+    set worst [expr {$slack($key,slow) <= $slack($key,fast) ? "slow" : "fast"}]
+    puts "${key}_slack_ns = $slack($key,$worst)"
+    lassign $path($key,$worst) from to
+    puts "${key}_path: $worst corner, from $from to $to"
+}
 puts "violations = [expr {$drc + $antenna + $unrouted}]"
 puts "drc_violations = $drc"
 puts "antenna_violations = $antenna"

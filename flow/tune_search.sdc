@@ -29,7 +29,7 @@ set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {$clk_period * $port_fraction}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# rst_n is asserted asynchronously from outside the clock domain. We bound its delay to the
-# registers it clears and drop the hold and removal checks, which have no meaning for an unclocked input.
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] 10.0
-set_false_path -hold -from [get_ports rst_n]
+# rst_n clears the registers at once and is released through the two-stage synchroniser inside,
+# so no timing check from the port means anything. Recovery and removal from the synchroniser
+# to the other registers stay checked.
+set_false_path -from [get_ports rst_n]

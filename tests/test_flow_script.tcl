@@ -155,31 +155,43 @@ proc figures {text} {
     return $found
 }
 
-proc expect_figures {name result expected} {
+proc expect_figures {name result expected {paths {}}} {
     lassign $result code out err
     set found [figures $out]
     set ok [expr {$code == 0 && [dict size $found] == 10}]
     dict for {key value} $expected {
         if {![dict exists $found $key] || [dict get $found $key] != $value} { set ok 0 }
     }
+    foreach line $paths {
+        if {[lsearch -exact [split $out \n] $line] < 0} { set ok 0 }
+    }
     report $name $ok "exit $code, stdout '[string trim $out]', stderr '[string trim $err]'"
 }
 
-# Worst of the two corners, each way round, and the sum of the three counts
+# Session output with both worst paths named
+proc session {setup hold {setup_path "a/CLK b/D"} {hold_path "c/CLK d/D"}} {
+    return [list "FIGURE setup $setup" "PATH setup $setup_path" "FIGURE hold $hold" "PATH hold $hold_path"]
+}
+
+# Worst of the two corners, each way round, with the worst path of each, and the sum of the three counts
 set layout {"FIGURE antenna_violations 3" "FIGURE unrouted_nets 4"}
 expect_figures "slow corner worse in setup" [run_flow [stubbed $layout \
-        {"FIGURE setup 1.5" "FIGURE hold 0.4"} {"FIGURE setup 2.5" "FIGURE hold 0.2"}]] \
+        [session 1.5 0.4 "in_a r_1/D" "r_2/CLK r_3/D"] [session 2.5 0.2 "in_b r_4/D" "rst r_5/RESET_B"]]] \
     {setup_slack_ns 1.5 hold_slack_ns 0.2 violations 9 drc_violations 2 antenna_violations 3 unrouted_nets 4
-     setup_slack_slow_ns 1.5 setup_slack_fast_ns 2.5 hold_slack_slow_ns 0.4 hold_slack_fast_ns 0.2}
+     setup_slack_slow_ns 1.5 setup_slack_fast_ns 2.5 hold_slack_slow_ns 0.4 hold_slack_fast_ns 0.2} \
+    {"setup_path: slow corner, from in_a to r_1/D" "hold_path: fast corner, from rst to r_5/RESET_B"}
 expect_figures "fast corner worse in setup" [run_flow [stubbed $layout \
-        {"FIGURE setup 2.5" "FIGURE hold 0.2"} {"FIGURE setup -1.5" "FIGURE hold 0.4"}]] \
-    {setup_slack_ns -1.5 hold_slack_ns 0.2 setup_slack_slow_ns 2.5 setup_slack_fast_ns -1.5}
+        [session 2.5 0.2 "in_a r_1/D" "r_2/CLK r_3/D"] [session -1.5 0.4 "in_b r_4/D" "rst r_5/RESET_B"]]] \
+    {setup_slack_ns -1.5 hold_slack_ns 0.2 setup_slack_slow_ns 2.5 setup_slack_fast_ns -1.5} \
+    {"setup_path: fast corner, from in_b to r_4/D" "hold_path: slow corner, from r_2/CLK to r_3/D"}
 
 # Figures that a session did not give
 expect_failure "antenna count missing" [run_flow [stubbed {"FIGURE unrouted_nets 0"} \
     {"FIGURE setup 1" "FIGURE hold 1"} {"FIGURE setup 1" "FIGURE hold 1"}]] {no antenna_violations from layout}
 expect_failure "hold slack missing" [run_flow [stubbed $layout \
-    {"FIGURE setup 1" "FIGURE hold 1"} {"FIGURE setup 1"}]] {no hold from sta_fast}
+    [session 1 1] {"FIGURE setup 1" "PATH setup a/CLK b/D"}]] {no hold from sta_fast}
+expect_failure "hold path not named" [run_flow [stubbed $layout \
+    [session 1 1] {"FIGURE setup 1" "PATH setup a/CLK b/D" "FIGURE hold 1"}]] {no hold_path from sta_fast}
 expect_failure "slack not a number" [run_flow [stubbed $layout \
     {"FIGURE setup INF" "FIGURE hold 1"} {"FIGURE setup 1" "FIGURE hold 1"}]] {sta_slow gave 'INF' for setup}
 expect_failure "count not a whole number" [run_flow [stubbed {"FIGURE antenna_violations 0.5" "FIGURE unrouted_nets 0"} \
