@@ -28,25 +28,10 @@ foreach tool {ngspice iverilog vvp} {
 # the frequency grid of every block table
 set sweep "ac dec 20 10e6 2e9"
 
-# ports of each block: name, input kind, output kind
-# held: each side on a copy of vcm; floating: differential only, the cell holds its common mode;
-# open: the output voltage is read into the block's own load
-set blocks {
-    units {
-        {g1al held held} {g1ah held held} {g1ao held held}
-        {g2al held held} {g2ah held held} {g2ao held held}
-        {g1bl held held} {g1bh held held} {g1bo held held}
-        {g2bl held held} {g2bh held held} {g2bo held held}
-    }
-    integrator {
-        {il0 held floating} {il1 held floating} {il2 held floating} {il3 held floating}
-        {il4 held floating} {il5 held floating} {il6 held floating}
-        {ih0 held floating}
-        {ilb held floating} {ihb held floating}
-    }
-    buffer {
-        {buf held open} {cpl held held}
-    }
+# The model's entries in the order of its table slots
+set entries {
+    g1al g1ah g1ao g2al g2ah g2ao g1bl g1bh g1bo g2bl g2bh g2bo
+    il0 il1 il2 il3 il4 il5 il6 ih0 ilb ihb buf cpl wa wb
 }
 
 # ngspice runs in the run folder, where it leaves its model warnings (bsim4v5.out). It finds the
@@ -91,6 +76,9 @@ proc head {title body} {
 }
 
 # two-port admittances of a block's ports, inputs driven first and outputs second
+# A port is {name inkind outkind measured}, on nets NAME_ip, NAME_in, NAME_op and NAME_on.
+# held: each side on a copy of vcm; floating: differential only, the cell holds its common mode;
+# open: the output voltage is read into the mixer model. A port that is not measured is only held.
 proc twoport {block ports} {
     global sweep dir
     set sources ""
@@ -102,31 +90,42 @@ proc twoport {block ports} {
     set read_in ""
     set read_out ""
     foreach port $ports {
-        lassign $port name inkind outkind
+        lassign $port name inkind outkind measured
+        if {$inkind ne "held"} {
+            fail "unknown input kind $inkind"
+        }
         append sources "v${name}_ip ${name}_ip hold dc 0 ac 0\n"
         append sources "v${name}_in ${name}_in hold dc 0 ac 0 180\n"
-        append drive_in "alter @v${name}_ip\[acmag\] = 0.5\nalter @v${name}_in\[acmag\] = 0.5\n"
-        append quiet_in "alter @v${name}_ip\[acmag\] = 0\nalter @v${name}_in\[acmag\] = 0\n"
+        if {$measured} {
+            append drive_in "alter @v${name}_ip\[acmag\] = 0.5\nalter @v${name}_in\[acmag\] = 0.5\n"
+            append quiet_in "alter @v${name}_ip\[acmag\] = 0\nalter @v${name}_in\[acmag\] = 0\n"
+        }
         set input_current "(i(v${name}_in) - i(v${name}_ip)) / 2"
         switch $outkind {
             held {
                 append sources "v${name}_op ${name}_op hold dc 0 ac 0\n"
                 append sources "v${name}_on ${name}_on hold dc 0 ac 0 180\n"
-                append drive_out "alter @v${name}_op\[acmag\] = 0.5\nalter @v${name}_on\[acmag\] = 0.5\n"
+                if {$measured} {
+                    append drive_out "alter @v${name}_op\[acmag\] = 0.5\nalter @v${name}_on\[acmag\] = 0.5\n"
+                }
                 set output_current "(i(v${name}_on) - i(v${name}_op)) / 2"
             }
             floating {
                 append sources "v${name}_od ${name}_op ${name}_on dc 0 ac 0\n"
-                append drive_out "alter @v${name}_od\[acmag\] = 1\n"
+                if {$measured} {
+                    append drive_out "alter @v${name}_od\[acmag\] = 1\n"
+                }
                 set output_current "-i(v${name}_od)"
             }
             open {
+                append sources "x${name}_mixer ${name}_op ${name}_on mixer_load\n"
                 set output_current "v(${name}_op) - v(${name}_on)"
             }
             default {
-                fail "unknown port kind $outkind"
+                fail "unknown output kind $outkind"
             }
         }
+        if {!$measured} continue
         append read_in "let ${name}_y11 = $input_current\nlet ${name}_y21 = $output_current\n"
         lappend in_vectors ${name}_y11 ${name}_y21
         if {$outkind ne "open"} {
@@ -134,7 +133,7 @@ proc twoport {block ports} {
             lappend out_vectors ${name}_y12 ${name}_y22
         }
     }
-    set text "\n* port sources\n$sources\n.control\nset num_threads=1\noption klu\nop\n"
+    set text "\n* port sources\n$sources\n.control\nset num_threads=1\noption klu\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "\n* inputs driven\n$drive_in$sweep\n$read_in"
     append text "wrdata [file join $dir ${block}_in.txt] $in_vectors\ndestroy\n"
@@ -175,16 +174,155 @@ proc read_table {file} {
     return $table
 }
 
-# block benches
-set tables [dict create]
-foreach {block ports} $blocks {
-    simulate $block "[head $block benches/model_$block.inc][twoport $block $ports]"
-    foreach side {in out} {
-        if {$side eq "in" || [file exists [file join $dir ${block}_$side.txt]]} {
-            set tables [dict merge $tables [read_table ${block}_$side.txt]]
+# Blocks measured in place: the filter's own levels, with every element's signal nets cut apart
+source [file join $root benches model_netlist.tcl]
+set design [netlist_read [list $env(SIGNOFF_NETLIST) [file join $root design biquad.spice] [file join $root design nonet.spice]]]
+lassign [netlist_split_biquad $design model_biquad_split {}] biquad_text biquad_ports groups
+lassign [netlist_split_nonet $design model_nonet_split model_biquad_split $biquad_ports] nonet_text nonet_ports cascade top
+lassign [netlist_split_biquad $design model_biquad_bits {xi1}] bits_biquad_text bits_biquad_ports bits_groups
+lassign [netlist_split_nonet $design model_nonet_bits model_biquad_bits $bits_biquad_ports] bits_nonet_text bits_nonet_ports - -
+set top_params [netlist_top_params $design]
+
+# Ports of one element in one instance: {name inkind outkind} and its pins on the port's nets
+proc element_port {subckts model pins name} {
+    switch $model {
+        gm_unit {
+            set kinds {held held}
+            set nets [dict create inp ${name}_ip inn ${name}_in outp ${name}_op outn ${name}_on]
+        }
+        integrator {
+            set kinds {held floating}
+            set nets [dict create inp ${name}_ip inn ${name}_in outp ${name}_op outn ${name}_on \
+                senp ${name}_op senn ${name}_on]
+        }
+        "" {
+            set kinds {held held}
+            set nets [dict create outp ${name}_ip outn ${name}_in v3p ${name}_op v3n ${name}_on]
+        }
+        default {
+            fail "the model has no place for a $model in the biquad"
         }
     }
+    set connections [dict create]
+    dict for {pin net} $pins {
+        if {![dict exists $nets $pin]} {
+            fail "pin $pin of the biquad's [expr {$model eq "" ? "wire loads" : $model}] has no place in the model"
+        }
+        dict set connections $net [dict get $nets $pin]
+    }
+    return [list $kinds $connections]
 }
+
+# One instance of a split filter: its deck line, and its ports as twoport wants them.
+# measure: element group or top role -> entry name
+proc instance {name ports groups range code measure} {
+    global cascade top top_params design
+    set connections [dict create]
+    set deck_ports {}
+
+    # biquad elements
+    foreach biquad $cascade letter {a b} {
+        set prefix [lindex $biquad 0]
+        dict for {group info} $groups {
+            set port_name ${name}_${prefix}_$group
+            set measured 0
+            if {[dict exists $measure $letter,$group]} {
+                set port_name [dict get $measure $letter,$group]
+                set measured 1
+            }
+            lassign [element_port $design [dict get $info model] [dict get $info pins] $port_name] kinds nets
+            lappend deck_ports [list $port_name {*}$kinds $measured]
+            dict for {net deck_net} $nets {
+                dict set connections ${prefix}_$net $deck_net
+            }
+        }
+    }
+
+    # top level: coupling from the pins to the first biquad, the buffer after the second, range
+    set first [lindex $cascade 0 1]
+    set second [lindex $cascade 1 1]
+    set roles [dict create top_inp cpl_ip top_inn cpl_in \
+        top_[dict get $first inp] cpl_op top_[dict get $first inn] cpl_on]
+    set buffers 0
+    foreach element $top {
+        lassign $element element_name nets model
+        if {$model ne "buffer"} continue
+        incr buffers
+        set pins [netlist_pins $design [list $element_name $nets $model]]
+        if {[dict get $pins inp] ne "top_[dict get $second outp]" || [dict get $pins inn] ne "top_[dict get $second outn]"} {
+            fail "the buffer $element_name is not on the second biquad's output"
+        }
+        foreach {pin role} {inp buf_ip inn buf_in outp buf_op outn buf_on} {
+            dict set roles [dict get $pins $pin] $role
+        }
+    }
+    if {$buffers != 1} { fail "nonet_open has $buffers buffers, the model has one" }
+    foreach {role kinds} {cpl {held held} buf {held open}} {
+        set measured [dict exists $measure top,$role]
+        set port_name [expr {$measured ? [dict get $measure top,$role] : "${name}_$role"}]
+        lappend deck_ports [list $port_name {*}$kinds $measured]
+        dict for {net deck_net} $roles {
+            if {[string match ${role}_* $deck_net]} {
+                dict set connections $net $port_name[string range $deck_net [string length $role] end]
+            }
+        }
+    }
+    dict set connections top_range [expr {$range ? "hi" : "0"}]
+    foreach bit {0 1 2 3 4 5} {
+        dict set connections d$bit [expr {($code >> $bit) & 1 ? "hi" : "0"}]
+    }
+    dict set connections vdd vdd
+    dict set connections vss 0
+
+    set line "X$name"
+    foreach port $ports {
+        if {![dict exists $connections $port]} {
+            fail "net $port of the split filter has no place in the model"
+        }
+        append line " [dict get $connections $port]"
+    }
+    return [list $line $deck_ports]
+}
+
+# Range L and range H at code 0, and biquad A's first integrator with each bank bit alone
+set measure_l [dict create top,cpl cpl top,buf buf a,i1 il0 b,i1 ilb a,wire wa b,wire wb]
+set measure_h [dict create a,i1 ih0 b,i1 ihb]
+foreach letter {a b} {
+    foreach unit {g1 g2} {
+        dict set measure_l $letter,${unit}l $unit${letter}l
+        dict set measure_l $letter,${unit}h $unit${letter}o
+        dict set measure_h $letter,${unit}h $unit${letter}h
+    }
+}
+set lines {}
+set ports {}
+foreach {name range measure} [list l 0 $measure_l h 1 $measure_h] {
+    lassign [instance $name $nonet_ports $groups $range 0 $measure] line instance_ports
+    lappend lines "$line model_nonet_split $top_params"
+    lappend ports {*}$instance_ports
+}
+set nodesets {}
+foreach bit {0 1 2 3 4 5} {
+    lassign [instance bit$bit $bits_nonet_ports $bits_groups 0 [expr {1 << $bit}] [dict create a,i1 il[expr {$bit + 1}]]] line instance_ports
+    lappend lines "$line model_nonet_bits $top_params"
+    lappend ports {*}$instance_ports
+    set path xbit$bit.x[lindex $cascade 0 0].xi1
+    lappend nodesets "v($path.xb_xp$bit)=0 v($path.xb_xn$bit)=0"
+}
+foreach entry $entries {
+    if {[lsearch -index 0 $ports $entry] < 0} { fail "no block of the design gives the model's entry $entry" }
+}
+
+set deck "[head blocks {benches/model_mixer.inc}]"
+append deck "\n* the filter's levels, split\n$biquad_text$nonet_text$bits_biquad_text$bits_nonet_text"
+append deck "\n* supply, code and range levels\nvdd vdd 0 {vdd}\nvhi hi 0 {vdig}\n"
+append deck "bhold hold 0 v = v(xl.[dict get [lindex $cascade 0 1] vcm])\n"
+append deck "\n* split filters\n[join $lines \n]\n"
+append deck "\n* An on bit's switch nodes sit at 0 V, which nothing outside the bank reaches at DC; without\n"
+append deck "* these hints the operating point falls back to gmin stepping at the cold corners.\n"
+append deck ".nodeset [join $nodesets { }]\n"
+simulate blocks "$deck[twoport blocks $ports]"
+set tables [dict merge [read_table blocks_in.txt] [read_table blocks_out.txt]]
 set frequencies [dict get $tables frequency]
 if {[llength $frequencies] < 40} {
     fail "the block tables have [llength $frequencies] frequencies"
@@ -222,24 +360,21 @@ set channel [open $params w]
 puts $channel "nonet_model $corner: written by benches/model.tcl, the model bench, from the block benches in this folder"
 puts $channel "points [llength $frequencies]"
 puts $channel "frequency $frequencies"
-foreach {block ports} $blocks {
-    foreach port $ports {
-        set name [lindex $port 0]
-        puts -nonewline $channel "entry $name"
-        foreach y {y11 y12 y21 y22} {
-            set key ${name}_$y
-            if {[dict exists $tables $key]} {
-                set values [dict get $tables $key]
-            } else {
-                set values [lrepeat [llength $frequencies] {0 0}]
-            }
-            if {[llength $values] != [llength $frequencies]} {
-                fail "$key has [llength $values] points"
-            }
-            puts -nonewline $channel " [lmap value [join $values] {format %.7g $value}]"
+foreach name $entries {
+    puts -nonewline $channel "entry $name"
+    foreach y {y11 y12 y21 y22} {
+        set key ${name}_$y
+        if {[dict exists $tables $key]} {
+            set values [dict get $tables $key]
+        } else {
+            set values [lrepeat [llength $frequencies] {0 0}]
         }
-        puts $channel ""
+        if {[llength $values] != [llength $frequencies]} {
+            fail "$key has [llength $values] points"
+        }
+        puts -nonewline $channel " [lmap value [join $values] {format %.7g $value}]"
     }
+    puts $channel ""
 }
 puts $channel "bank_tau_on_ns [lmap bit {0 1 2 3 4 5} {set tau(on,$bit)}]"
 puts $channel "bank_tau_off_ns [lmap bit {0 1 2 3 4 5} {set tau(off,$bit)}]"

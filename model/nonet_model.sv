@@ -36,8 +36,10 @@ function automatic real c_abs2(cplx a);
 endfunction
 
 // Every block is a differential two-port (y11 y12 y21 y22) tabulated against frequency. The bench
-// measures each gm unit at its k, the integrator at code 0 and with each bank bit alone in both
-// ranges, the buffer into the mixer model, and the input coupling network.
+// measures each block in place, in the filter's own netlist cut apart at its signal nets: each gm
+// unit, the first integrator at code 0 in both ranges and with each bank bit alone, each biquad's
+// wire loads (node 2 on port 1, node 3 on port 2), the buffer into the mixer model, and the input
+// coupling network.
 module nonet_model (
   input  logic [5:0] code,
   input  logic       range,
@@ -48,16 +50,15 @@ module nonet_model (
   output real        p_out
 );
 
-  localparam int ENTRIES = 24;
+  localparam int ENTRIES = 26;
   localparam int MAX_POINTS = 200;
   localparam real SOURCE_Y = 1.0 / 100.0;  // 100 ohm differential source
-  localparam real WIRE_C = 15e-15;         // 30 fF a side on each resonator node, as in the biquad
   localparam real STEP_NS = 200.0;
 
   // table slots, in the order the bench writes them
   localparam int G1AL = 0, G1AH = 1, G1AO = 2, G2AL = 3, G2AH = 4, G2AO = 5;
   localparam int G1BL = 6, G1BH = 7, G1BO = 8, G2BL = 9, G2BH = 10, G2BO = 11;
-  localparam int IL0 = 12, IH0 = 19, ILB = 20, IHB = 21, BUF = 22, CPL = 23;
+  localparam int IL0 = 12, IH0 = 19, ILB = 20, IHB = 21, BUF = 22, CPL = 23, WA = 24, WB = 25;
   localparam int Y11 = 0, Y12 = 1, Y21 = 2, Y22 = 3;
 
   real frequency [0:MAX_POINTS-1];
@@ -86,7 +87,7 @@ module nonet_model (
     names = '{"g1al", "g1ah", "g1ao", "g2al", "g2ah", "g2ao",
               "g1bl", "g1bh", "g1bo", "g2bl", "g2bh", "g2bo",
               "il0", "il1", "il2", "il3", "il4", "il5", "il6", "ih0",
-              "ilb", "ihb", "buf", "cpl"};
+              "ilb", "ihb", "buf", "cpl", "wa", "wb"};
     slot = -1;
     for (k = 0; k < ENTRIES; k++)
       if (names[k] == name) slot = k;
@@ -205,17 +206,16 @@ module nonet_model (
   // output, which gives it y22 - y21 + y11 - y12.
   function automatic cplx biquad(input cplx vin, input integer g1l, input integer g1h,
                                  input integer g2l, input integer g2h, input integer integrator,
-                                 input cplx load, input real f);
-    cplx gm1, gi, y2, y3, wiring;
-    wiring = new(0.0, 2.0 * 3.141592653589793 * f * WIRE_C);
+                                 input integer wires, input cplx load, input real f);
+    cplx gm1, gi, y2, y3;
     gm1 = c_add(y(g1l, Y21, f), y(g1h, Y21, f));
     gi = c_sub(y(integrator, Y21, f), y(integrator, Y12, f));
     y2 = c_add(y_bank(integrator, f), y(integrator, Y11, f));
     y2 = c_add(y2, c_add(y(g1l, Y22, f), y(g1h, Y22, f)));
     y2 = c_add(y2, damping(g2l, f));
     y2 = c_add(y2, damping(g2h, f));
-    y2 = c_add(y2, c_add(load, wiring));
-    y3 = c_add(c_add(y_bank(integrator, f), y(integrator, Y11, f)), wiring);
+    y2 = c_add(y2, c_add(load, y(wires, Y11, f)));
+    y3 = c_add(c_add(y_bank(integrator, f), y(integrator, Y11, f)), y(wires, Y22, f));
     biquad = c_div(c_scale(c_mul(gm1, vin), -1.0), c_add(y2, c_div(c_mul(gi, gi), y3)));
   endfunction
 
@@ -245,8 +245,8 @@ module nonet_model (
     // biquads and buffer
     load_a = c_add(y(G1BL, Y11, f), y(g1bh, Y11, f));
     load_b = y(BUF, Y11, f);
-    v2a = biquad(vx, G1AL, g1ah, G2AL, g2ah, cell_a, load_a, f);
-    v2b = biquad(v2a, G1BL, g1bh, G2BL, g2bh, cell_b, load_b, f);
+    v2a = biquad(vx, G1AL, g1ah, G2AL, g2ah, cell_a, WA, load_a, f);
+    v2b = biquad(v2a, G1BL, g1bh, G2BL, g2bh, cell_b, WB, load_b, f);
     response = c_mul(y(BUF, Y21, f), v2b);
   endfunction
 
