@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tuning-search logic benches in Icarus: the search at every corner's model parameters, and reset
+# Tuning-search logic benches in Icarus: the search at every corner's model parameters, directed cases and reset
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -31,7 +31,8 @@ foreach tool {iverilog vvp} {
 
 set search_sources {rtl/tune_search.sv model/rssi_detector.sv model/nonet_model.sv benches/logic_tb.sv}
 set reset_sources {rtl/tune_search.sv benches/logic_reset_tb.sv}
-foreach path [concat $search_sources $reset_sources] {
+set directed_sources {rtl/tune_search.sv benches/logic_directed_tb.sv}
+foreach path [concat $search_sources $reset_sources $directed_sources] {
     if {![file isfile [file join $root $path]]} {
         fail "$path is missing"
     }
@@ -71,9 +72,20 @@ proc simulate {image log figure args} {
         fail "$run printed [expr {[llength $values] / 2}] lines of $figure, see $log"
     }
     foreach line [split $output \n] {
-        if {[string match "FAIL *" $line]} {
+        if {[string match "FAIL *" $line] || [string match "MISS *" $line]} {
             puts $line
         }
+    }
+    return [lindex $values 1]
+}
+
+# a second figure of a run that simulate has logged
+proc logged {log figure} {
+    set channel [open $log]
+    set values [regexp -all -inline -line "^$figure = (\\d+)\$" [read $channel]]
+    close $channel
+    if {[llength $values] != 2} {
+        fail "[file tail $log] has [expr {[llength $values] / 2}] lines of $figure"
     }
     return [lindex $values 1]
 }
@@ -81,6 +93,7 @@ proc simulate {image log figure args} {
 cd $root
 set search_image [compile logic_tb logic_tb $search_sources]
 set reset_image [compile logic_reset_tb logic_reset_tb $reset_sources]
+set directed_image [compile logic_directed_tb logic_directed_tb $directed_sources]
 
 # The cases beyond the three channels run at tt only, to keep the run short.
 set failures 0
@@ -93,7 +106,15 @@ foreach corner $corners {
     incr failures $count
 }
 
+# Directed cases on a scripted detector. Listed misses are printed and counted apart.
+set directed_log [file join $out logic_directed_tb.log]
+set count [simulate $directed_image $directed_log failures]
+set misses [logged $directed_log misses]
+puts "directed: $count failing cases, $misses listed misses"
+incr failures $count
+
 set unknown [simulate $reset_image [file join $out logic_reset_tb.log] unknown_outputs]
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+puts "directed_misses = $misses"
