@@ -215,5 +215,7 @@ puts "unrouted_nets = $unrouted"
 foreach key {setup hold} {
     foreach corner {slow fast} {
         puts "${key}_slack_${corner}_ns = $slack($key,$corner)"
+        lassign $path($key,$corner) from to
+        puts "${key}_path_${corner}: from $from to $to"
     }
 }

@@ -179,7 +179,8 @@ expect_figures "slow corner worse in setup" [run_flow [stubbed $layout \
         [session 1.5 0.4 "in_a r_1/D" "r_2/CLK r_3/D"] [session 2.5 0.2 "in_b r_4/D" "rst r_5/RESET_B"]]] \
     {setup_slack_ns 1.5 hold_slack_ns 0.2 violations 9 drc_violations 2 antenna_violations 3 unrouted_nets 4
      setup_slack_slow_ns 1.5 setup_slack_fast_ns 2.5 hold_slack_slow_ns 0.4 hold_slack_fast_ns 0.2} \
-    {"setup_path: slow corner, from in_a to r_1/D" "hold_path: fast corner, from rst to r_5/RESET_B"}
+    {"setup_path: slow corner, from in_a to r_1/D" "hold_path: fast corner, from rst to r_5/RESET_B"
+     "setup_path_fast: from in_b to r_4/D" "hold_path_slow: from r_2/CLK to r_3/D"}
 expect_figures "fast corner worse in setup" [run_flow [stubbed $layout \
         [session 2.5 0.2 "in_a r_1/D" "r_2/CLK r_3/D"] [session -1.5 0.4 "in_b r_4/D" "rst r_5/RESET_B"]]] \
     {setup_slack_ns -1.5 hold_slack_ns 0.2 setup_slack_slow_ns 2.5 setup_slack_fast_ns -1.5} \
