@@ -295,6 +295,21 @@ module nonet_model (
     else centre = $sqrt(fa * fb);
   endfunction
 
+  // frequency of the highest gain, 1% steps over the span that centre() can take
+  function automatic real peak_frequency();
+    real f, best_f, best_g, g;
+    best_f = 0.0;
+    best_g = -1e9;
+    for (f = frequency[0] * 1.3; f < frequency[points - 1] / 1.3; f = f * 1.01) begin
+      g = gain_db(f);
+      if (g > best_g) begin
+        best_g = g;
+        best_f = f;
+      end
+    end
+    peak_frequency = best_f;
+  endfunction
+
   // output power of the two tones at the bank's present state; a tone at 0 Hz is off
   task automatic update;
     real power;
