@@ -174,13 +174,20 @@ proc read_table {file} {
     return $table
 }
 
-# Blocks measured in place: the filter's own levels, with every element's signal nets cut apart
+# Blocks measured in place: the filter's own levels, with every element's signal nets cut apart.
+# Each instance keeps only the elements it measures, and the first integrator, whose CMFB sets
+# the units' load gates.
 source [file join $root benches model_netlist.tcl]
 set design [netlist_read [list $env(SIGNOFF_NETLIST) [file join $root design biquad.spice] [file join $root design nonet.spice]]]
-lassign [netlist_split_biquad $design model_biquad_split {}] biquad_text biquad_ports groups
-lassign [netlist_split_nonet $design model_nonet_split model_biquad_split $biquad_ports] nonet_text nonet_ports cascade top
-lassign [netlist_split_biquad $design model_biquad_bits {xi1}] bits_biquad_text bits_biquad_ports bits_groups
-lassign [netlist_split_nonet $design model_nonet_bits model_biquad_bits $bits_biquad_ports] bits_nonet_text bits_nonet_ports - -
+set split_text ""
+foreach {variant keep biquads} {l {} 2 h {xi1 xg1h xg2h} 2 bits {xi1} 1} {
+    lassign [netlist_split_biquad $design model_biquad_$variant $keep] text biquad_ports groups($variant)
+    append split_text $text
+    lassign [netlist_split_nonet $design model_nonet_$variant model_biquad_$variant $biquad_ports $biquads] \
+        text nonet_ports($variant) cascade top
+    append split_text $text
+    set kept($variant) $biquads
+}
 set top_params [netlist_top_params $design]
 
 # Ports of one element in one instance: {name inkind outkind} and its pins on the port's nets
@@ -215,13 +222,13 @@ proc element_port {subckts model pins name} {
 
 # One instance of a split filter: its deck line, and its ports as twoport wants them.
 # measure: element group or top role -> entry name
-proc instance {name ports groups range code measure} {
+proc instance {name ports groups kept range code measure} {
     global cascade top top_params design
     set connections [dict create]
     set deck_ports {}
 
     # biquad elements
-    foreach biquad $cascade letter {a b} {
+    foreach biquad [lrange $cascade 0 $kept-1] letter [lrange {a b} 0 $kept-1] {
         set prefix [lindex $biquad 0]
         dict for {group info} $groups {
             set port_name ${name}_${prefix}_$group
@@ -297,13 +304,14 @@ foreach letter {a b} {
 set lines {}
 set ports {}
 foreach {name range measure} [list l 0 $measure_l h 1 $measure_h] {
-    lassign [instance $name $nonet_ports $groups $range 0 $measure] line instance_ports
-    lappend lines "$line model_nonet_split $top_params"
+    lassign [instance $name $nonet_ports($name) $groups($name) $kept($name) $range 0 $measure] line instance_ports
+    lappend lines "$line model_nonet_$name $top_params"
     lappend ports {*}$instance_ports
 }
 set nodesets {}
 foreach bit {0 1 2 3 4 5} {
-    lassign [instance bit$bit $bits_nonet_ports $bits_groups 0 [expr {1 << $bit}] [dict create a,i1 il[expr {$bit + 1}]]] line instance_ports
+    lassign [instance bit$bit $nonet_ports(bits) $groups(bits) $kept(bits) 0 [expr {1 << $bit}] \
+        [dict create a,i1 il[expr {$bit + 1}]]] line instance_ports
     lappend lines "$line model_nonet_bits $top_params"
     lappend ports {*}$instance_ports
     set path xbit$bit.x[lindex $cascade 0 0].xi1
@@ -314,7 +322,7 @@ foreach entry $entries {
 }
 
 set deck "[head blocks {benches/model_mixer.inc}]"
-append deck "\n* the filter's levels, split\n$biquad_text$nonet_text$bits_biquad_text$bits_nonet_text"
+append deck "\n* the filter's levels, split\n$split_text"
 append deck "\n* supply, code and range levels\nvdd vdd 0 {vdd}\nvhi hi 0 {vdig}\n"
 append deck "bhold hold 0 v = v(xl.[dict get [lindex $cascade 0 1] vcm])\n"
 append deck "\n* split filters\n[join $lines \n]\n"

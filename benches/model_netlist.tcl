@@ -143,10 +143,10 @@ proc netlist_split_biquad {subckts name keep} {
     return [list $text $new_ports $groups]
 }
 
-# nonet_open with its biquads split. Nets that reach a biquad's shared pins stay whole; every other
-# net of the level goes out as top_NET. Returns the text, its ports, the biquads in cascade order
-# and the top elements.
-proc netlist_split_nonet {subckts name biquad_name biquad_ports} {
+# nonet_open with its biquads split, the first kept of them in cascade order. Nets that reach a
+# biquad's shared pins stay whole; every other net of the level goes out as top_NET. Returns the
+# text, its ports, both biquads in cascade order and the top elements.
+proc netlist_split_nonet {subckts name biquad_name biquad_ports kept} {
     global biquad_shared
     set nonet [netlist_subckt $subckts nonet_open]
     set biquads {}
@@ -178,9 +178,11 @@ proc netlist_split_nonet {subckts name biquad_name biquad_ports} {
     set lines {}
     set ports {}
     set top {}
+    set dropped [lmap biquad [lrange $biquads $kept end] {lindex $biquad 0}]
     foreach element $elements {
         lassign $element element_name nets model rest
         if {$model eq "biquad_open"} {
+            if {$element_name in $dropped} continue
             set prefix [string range $element_name 1 end]
             set pins [netlist_pins $subckts $element]
             set renamed {}
