@@ -301,6 +301,14 @@ foreach letter {a b} {
         dict set measure_h $letter,${unit}h $unit${letter}h
     }
 }
+# An element the model has no place for must stop the bench rather than drop out of the model.
+# The second integrator is the one exception: the model takes it as equal to the first.
+dict for {group info} $groups(l) {
+    if {$group ne "i2" && ![dict exists $measure_l a,$group]} {
+        fail "element [expr {$group eq "wire" ? "wire loads" : "x$group"}] of biquad_open has no place in the model"
+    }
+}
+
 set lines {}
 set ports {}
 foreach {name range measure} [list l 0 $measure_l h 1 $measure_h] {
