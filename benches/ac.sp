@@ -15,7 +15,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * filter and mixer model
-XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0 nonet
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range enable vdd 0 nonet
 XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

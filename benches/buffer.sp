@@ -3,7 +3,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 
 * differential drive on vcm
 vsig sig 0 dc 0 ac 1
@@ -11,7 +11,7 @@ binp inp 0 v = v(vcm) + 0.5 * v(sig)
 binn inn 0 v = v(vcm) - 0.5 * v(sig)
 
 * buffer and mixer model
-XDUT inp inn outp outn vbnc vdd 0 buffer
+XDUT inp inn outp outn vbnc 0 vdd 0 buffer
 XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -21,6 +21,8 @@ rd3 codes d3 1k
 rd4 codes d4 1k
 rd5 codes d5 1k
 rrange ranges range 1k
+venable enables 0 {vdig}
+renable enables enable 1k
 
 * 100 ohm differential source, with no signal: the loop injections are the only AC sources
 vsp sp 0 dc 0 ac 0
@@ -29,7 +31,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * filter: every inner connection closed as in nonet, except the CMFB sense inputs
-XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range enable vdd 0
 + v2ap v2an v3ap v3an v3ap v3an v2ap v2an v2ap v2an s2ap s2an s3ap s3an
 + v2bp v2bn v3bp v3bn v3bp v3bn v2bp v2bn v2bp v2bn s2bp s2bn s3bp s3bn
 + nonet_open

@@ -1,4 +1,4 @@
-* code and range pins of the searching benches, 1 kOhm source impedance
+* code, range and enable pins of the searching benches, 1 kOhm source impedance
 * One source per bit: source stepping scales every source, and a single code source
 * walked the bank through the lower codes on the way, which failed at code 63.
 vb0 b0 0 0
@@ -22,3 +22,5 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 rrange ranges range 1k
+venable enables 0 dc {vdig} pwl(0 {vdig} 1 {vdig})
+renable enables enable 1k

@@ -3,7 +3,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 
 * load gate line from a scaled replica, so that the loads carry about the tail current
 XMR1 gr vbna 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

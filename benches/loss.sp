@@ -21,6 +21,8 @@ rd3 codes d3 1k
 rd4 codes d4 1k
 rd5 codes d5 1k
 rrange ranges range 1k
+venable enables 0 {vdig}
+renable enables enable 1k
 
 * quiet 100 ohm source
 rsp inp 0 50
@@ -29,11 +31,11 @@ rsn inn 0 50
 * filter with both resonators open
 * The integrator inputs are held at the vcm of a second bias block, through a copy that draws
 * nothing from it. The damping inputs follow their node when vdamp is 1 and are held when it is 0.
-XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range enable vdd 0
 + v2ap v2an v3ap v3an hold hold hold hold g2ap g2an v2ap v2an v3ap v3an
 + v2bp v2bn v3bp v3bn hold hold hold hold g2bp g2bn v2bp v2bn v3bp v3bn
 + nonet_open
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 bhold hold 0 v = v(vcm)
 vdamp damp 0 dc 1
 bg2ap g2ap 0 v = v(hold) + v(damp) * (v(v2ap) - v(hold))

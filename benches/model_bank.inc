@@ -7,7 +7,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 vrh rh 0 {vdd}
 
 * code pins, 1 ns edges through 1 kOhm

@@ -2,7 +2,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 bhold hold 0 v = v(vcm)
 
 * buffer and mixer model

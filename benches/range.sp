@@ -23,6 +23,8 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 rrange ranges range 1k
+venable enables 0 {vdig}
+renable enables enable 1k
 
 * 100 ohm differential source
 vsp sp 0 dc 0 ac 0.5
@@ -31,7 +33,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * filter and mixer model
-XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0 nonet
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range enable vdd 0 nonet
 XRL outp outn 0 sky130_fd_pr__res_high_po w=1 l=1.91
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
