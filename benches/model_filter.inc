@@ -12,7 +12,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * filter and mixer model
-XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range vdd 0 nonet
+XDUT inp inn outp outn d0 d1 d2 d3 d4 d5 range enable vdd 0 nonet
 .include benches/model_mixer.inc
 XMIXER outp outn mixer_load
 

@@ -1,8 +1,8 @@
 # Filter levels read from the design and split into the model's blocks
 
-# Pins that carry bias, supply or code into a biquad. Every other pin of biquad_open carries signal
-# and is cut apart per element, so each element can be driven and measured on its own.
-set biquad_shared {vcm vcas vbn vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd vss}
+# Pins that carry bias, supply, enable or code into a biquad. Every other pin of biquad_open carries
+# signal and is cut apart per element, so each element can be driven and measured on its own.
+set biquad_shared {vcm vcas vbn vbnc rng rngb en d0 d1 d2 d3 d4 d5 vdd vss}
 
 proc netlist_fail {message} {
     fail "design netlist: $message"
@@ -111,7 +111,10 @@ proc netlist_split_biquad {subckts name keep} {
     foreach words [dict get $biquad body] {
         lassign [netlist_element $words] element nets model rest
         if {$keep ne "" && $element ni $keep} continue
-        set group [expr {$model eq "" ? "wire" : [string range $element 1 end]}]
+
+        # the kit's own devices on the nodes (the power-down clamps) load them as the wiring does
+        set passive [expr {$model eq "" || [string match sky130_fd_pr__* $model]}]
+        set group [expr {$passive ? "wire" : [string range $element 1 end]}]
         set renamed {}
         foreach net $nets {
             if {$net in $ports && $net ni $biquad_shared} {
@@ -121,7 +124,7 @@ proc netlist_split_biquad {subckts name keep} {
             lappend renamed $net
         }
         lappend lines [netlist_line $element $renamed $model $rest]
-        if {$model eq ""} {
+        if {$passive} {
             foreach old $nets new $renamed {
                 if {$old ne $new} { dict set groups wire pins $old $new }
             }
