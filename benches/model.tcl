@@ -276,6 +276,7 @@ proc instance {name ports groups kept range code measure} {
     }
     dict set connections top_range [expr {$range ? "hi" : "0"}]
     dict set connections top_enable hi
+    dict set connections top_enb ${name}_enb
     foreach bit {0 1 2 3 4 5} {
         dict set connections d$bit [expr {($code >> $bit) & 1 ? "hi" : "0"}]
     }
