@@ -28,6 +28,7 @@ integrator.
                                              |                    |                 (mixer: 1 kOhm, 0.5 pF)
                                       code[5:0], range     code[5:0], range
  [beta-multiplier bias, start-up] --> vbn_a, vbn_b (1.12x), vbn_c, vcm, vcasc
+        ^-- enable (0: bias stopped, tails and loads off, nodes clamped to vdd, follower drains open)
 
  tune_search (20 MHz) --code[5:0]--> bank          lna_mute, tone_en --> tuner
         ^--det_word, det_valid, det_fresh-- power detector at the filter output
@@ -42,10 +43,10 @@ integrator.
 | cmfb | design/cmfb.spice | two 120 kOhm res_high_po sense resistors, degenerated lvt pair against vcm, lvt mirror |
 | cap_bank | design/cap_bank.spice | six binary bits of 10.7 um MIM units around NMOS switches, switched pull-downs and pull-ups |
 | integrator | design/integrator.spice | range-L unit (k = 1), range-H unit (k = 0.9), one cmfb, one cap_bank |
-| biquad | design/biquad.spice | two integrators, Gm1 and Gm2 with their range-H units; `biquad_open` brings out its inner connections |
+| biquad | design/biquad.spice | two integrators, Gm1 and Gm2 with their range-H units, power-down clamps on the nodes and CMFB lines; `biquad_open` brings out its inner connections |
 | bias | design/bias.spice | K = 4 beta multiplier on res_high_po, start-up, tail lines, vcm between a pair-on-tail replica and a load replica, vcasc |
-| buffer | design/buffer.spice | NMOS follower per side in its own p-well, body on source |
-| nonet | design/nonet.spice | top level: AC coupling, range decode, biquads A and B, buffer, bias; `nonet_open` brings out the resonators' inner connections for the loop benches |
+| buffer | design/buffer.spice | NMOS follower per side in its own p-well, body on source, PMOS switch in its drain for power-down |
+| nonet | design/nonet.spice | top level: AC coupling, range and enable decode, biquads A and B, buffer, bias; `nonet_open` brings out the resonators' inner connections for the loop benches |
 | integrator layout | layout/integrator.tcl | Magic script drawing the integrator from the kit's generators (233 by 419 um) |
 | extraction | tools/merge_fingers.tcl | folds the parallel fingers and MIM units of Magic's extraction into one device each, for the filter benches |
 | tune_search | rtl/tune_search.sv | channel-change search: scan, settle 12 us, fresh detector words only, peak, two 1 dB walks, rounded mean |
@@ -64,7 +65,11 @@ The design is explained in `doc/architecture.md`; design failures and their fixe
 | outp, outn | output | RF | to the mixer |
 | d0 to d5 | input | digital (vdig) | cap-bank code of both biquads, 1 adds capacitance |
 | range | input | digital (vdig) | 0 selects range L, 1 selects range H |
+| enable | input | digital (vdig) | 1 runs the filter; 0 powers it down, with its outputs open to a companion filter on the same mixer input |
 | vdd, vss | supply | | 1.62 to 1.98 V |
+
+The kit characterises its 1.8 V devices for 0 to 1.95 V across their terminals. The
+specification's supply range goes to 1.98 V, so its 1.98 V corners run 30 mV past that range.
 
 The search must run while the LNA is muted and a tone at the wanted frequency is applied:
 `tune_search` asserts `lna_mute` and `tone_en` for the whole search, and the tuner must act on
