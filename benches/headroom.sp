@@ -101,12 +101,8 @@ foreach channel 48 100 287
     save @m.{$device}[vds] @m.{$device}[vdsat]
   end
 
-  * 0.2 us to settle, then a whole beat period of the two tones
-  * The step gives at least 35 points a period of the upper tone.
-  let tstep = 1 / (35 * $&fhigh)
-  if tstep > 200e-12
-    let tstep = 200e-12
-  end
+  * 0.2 us to settle, then a whole beat period of the two tones, 35 points a period of the upper one
+  let tstep = 1 / (35 * fhigh)
   tran $&tstep 0.7u 0.2u $&tstep
 
   let here_tail = 9
