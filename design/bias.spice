@@ -20,20 +20,41 @@ XM4 pgate vcas foot2 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=
 XM5 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
+* current limit
+* Every line below takes the smaller of the core's current and a limit that no poly sets: an nfet
+* with its gate at vdd, which rises with the supply and barely moves from ss to ff. The core's
+* current goes as 1/R squared, and at 1.62 V and 105 C with low poly the loads fell into triode.
+XM35 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM36 plim vdd vss vss sky130_fd_pr__nfet_01v8 W=1.12 L=4 ad=0.325 as=0.325 pd=2.82 ps=2.82
+XM40 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM41 nlim nlim vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* excess of the core's current over the limit, both at half scale
+XM30 over pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM31 over nlim vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM32 over over vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core's current less the excess
+XM33 nmin pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM37 nmin over vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM38 nmin nmin vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM39 pmin nmin vss vss sky130_fd_pr__nfet_01v8 W=7.86 L=2 nf=2 ad=1.14 as=2.28 pd=8.44 ps=16.88
+XM34 pmin pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
 * cascode gate
 XM7 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM8 vcas vcas vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail replica
 * A diode over a device of a third its width: n1 settles near the tail's overdrive.
-XM9 g1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM9 g1 pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
 XM10 g1 g1 n1 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM21 n1 g1 vss vss sky130_fd_pr__nfet_01v8 W=5.33 L=0.5 ad=1.546 as=1.546 pd=11.24 ps=11.24
 
 * pair replica
 * At the pair's current density, standing on a copy of n1: a is the lowest vcm that keeps the
 * tails saturated.
-XM22 a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM22 a pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
 XM24 a a n2 vss sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.15 ad=0.348 as=0.348 pd=3.18 ps=3.18
 XM25 n2 g1 vss vss sky130_fd_pr__nfet_01v8 W=5.33 L=0.5 ad=1.546 as=1.546 pd=11.24 ps=11.24
 
@@ -61,9 +82,9 @@ XR8 vcasc x vss sky130_fd_pr__res_high_po_0p35 l={rcs}
 XC2 vcasc vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * tail gate lines
-XM11 vbn_a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
-XM12 vbn_b pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.4 L=2 nf=11 ad=9.08 as=9.08 pd=66.1 ps=66.1
-XM13 vbn_c pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM11 vbn_a pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
+XM12 vbn_b pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.4 L=2 nf=11 ad=9.08 as=9.08 pd=66.1 ps=66.1
+XM13 vbn_c pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=51 L=2 nf=10 ad=7.395 as=8.874 pd=53.9 ps=64.68
 XM14 vbn_a vbn_a vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM15 vbn_b vbn_b vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM16 vbn_c vbn_c vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -77,6 +98,9 @@ CW5 c vss 5f
 CW6 d vss 5f
 CW7 pgate vss 20f
 CW8 ngate vss 5f
+CW9 pmin vss 20f
+CW10 plim vss 5f
+CW11 nmin vss 5f
 
 * start-up
 * The inverter watches vcas rather than ngate, because ngate floats up to vdd when the core is off.
