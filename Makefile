@@ -2,9 +2,9 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/nonet.toml
-CONFIGS := signoff/nonet.toml signoff/integrator.toml
+CONFIGS := signoff/nonet.toml signoff/integrator.toml signoff/crossed.toml
 
-.PHONY: all check signoff tests test main pending layout pex clean-layout crossed im3-budget logic flow model-params records datasheet clean
+.PHONY: all check signoff tests test main pending layout pex clean-layout crossed crossed-stab vdd-sweep im3-budget logic flow model-params records datasheet clean
 
 # The design is hand-written netlists; there is nothing to compile.
 all: check
@@ -44,6 +44,19 @@ clean-layout:
 # Outside CI: block benches at the crossed corners, and the filter past the current budget at tt
 crossed: pex
 	$(SIGNOFF) sim benches/crossed.toml range gm_unit buffer cmfb startup --out build/crossed
+
+# Outside CI: every code's stability at the four crossings, and the gain against vdd at the locked
+# ff_hot and ss_cold
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives
+crossed-stab: pex
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim benches/crossed.toml stab --corner $$corner --out build/crossed-stab/$$corner || exit 1; \
+	done
+
+vdd-sweep: pex
+	for corner in ff_hot ss_cold; do \
+		$(SIGNOFF) sim benches/crossed.toml vdd_sweep --corner $$corner --out build/vdd-sweep/$$corner || exit 1; \
+	done
 
 im3-budget:
 	rm -rf build/im3_budget
