@@ -25,9 +25,12 @@ XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25
 * with its gate at vdd, which rises with the supply and barely moves from ss to ff. The core's
 * current goes as 1/R squared, and at 1.62 V and 105 C with low poly the loads fell into triode.
 XM35 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XM36 plim vdd vss vss sky130_fd_pr__nfet_01v8 W=1.12 L=4 ad=0.325 as=0.325 pd=2.82 ps=2.82
+XM36 plim vdd vss vss sky130_fd_pr__nfet_01v8 W=1.54 L=4 ad=0.447 as=0.447 pd=3.7 ps=3.7
 XM40 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM41 nlim nlim vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM42 bn vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.12 L=4 ad=0.325 as=0.325 pd=2.82 ps=2.82
+XM43 bn bn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM44 nlim bn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * excess of the core's current over the limit, both at half scale
 XM30 over pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -11,7 +11,7 @@ XI2 r2p r2n v3p v3n s3p s3n f3 vcm vcas vbn vbnc rng rngb d0 d1 d2 d3 d4 d5 vdd 
 XG1L inp inn outp outn f2 vbn vcas vdd vss vdd vss gm_unit k={k1}
 XG1H inp inn outp outn f2 vbn vcas rng rngb vdd vss gm_unit k={0.9*k1}
 XG2L g2n g2p outp outn f2 vbn vcas vdd vss vdd vss gm_unit k={k2}
-XG2H g2n g2p outp outn f2 vbn vcas rng rngb vdd vss gm_unit k={1.1*k2}   ; node losses are a smaller share in range H: at 0.9*k2 the gain at 287 MHz reached 10.4 dB at ss_cold
+XG2H g2n g2p outp outn f2 vbn vcas rng rngb vdd vss gm_unit k={1.25*k2}   ; node losses are a smaller share in range H: at 0.9*k2 the gain at 287 MHz reached 10.4 dB at ss_cold, and at 1.1*k2 10.3 dB at ss, -40 C, 1.98 V
 
 * estimated wire loads
 CW1 outp vss 30f
