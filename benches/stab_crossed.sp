@@ -115,8 +115,9 @@ foreach sel 0 1
   * differential output is judged 2 to 4 and 22 to 24 periods after the kick, and the node common
   * modes at fixed times, 50 to 250 ns and 450 to 650 ns after the kick, so that each window holds
   * a whole period of a 5 MHz ring.
-  * codes either side of every carry, and the channel codes of this range with their neighbours,
-  * placed by 1/f0 being close to linear in the code
+  * codes either side of every carry, and the channel codes of this range with two neighbours each
+  * side, placed by 1/f0 being close to linear in the code (the ac bench's search landed up to two
+  * codes away from this estimate at ff_hot_low_supply)
   if $sel = 0
     set channels = ( 48e6 100e6 )
   else
@@ -133,7 +134,9 @@ foreach sel 0 1
     end
     let below = tmp - 1
     let above = tmp + 1
-    set extra = ( $extra "$&below" "$&tmp" "$&above" )
+    let further = tmp - 2
+    let beyond = tmp + 2
+    set extra = ( $extra "$&further" "$&below" "$&tmp" "$&above" "$&beyond" )
   end
   echo "range $sel channel codes and neighbours: $extra"
   setplot const

@@ -20,10 +20,13 @@ XM4 pgate vcas foot2 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=
 XM5 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* current limit
-* Every line below takes the smaller of the core's current and a limit that no poly sets: an nfet
-* with its gate at vdd, which rises with the supply and barely moves from ss to ff. The core's
-* current goes as 1/R squared, and at 1.62 V and 105 C with low poly the loads fell into triode.
+* current limit, half scale
+* Every line below the core takes the smaller of the core's current and this limit, which no poly
+* sets. The core's current goes as 1/R squared, and at 1.62 V and 105 C with low poly it put the
+* loads in triode. The nfet with its gate at vdd makes the limit rise steeply with the supply, so it
+* stays clear of the core at every locked corner but ss_hot, where it takes about 4% off. The pfet
+* term is subtracted because it grows more from ss to ff than the nfet does: without it ff at 1.62 V
+* kept 19% more current than ss and lost its gain.
 XM35 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM36 plim vdd vss vss sky130_fd_pr__nfet_01v8 W=1.54 L=4 ad=0.447 as=0.447 pd=3.7 ps=3.7
 XM40 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -32,15 +35,16 @@ XM42 bn vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.12 L=4 ad=0.325 as=0.325 pd=
 XM43 bn bn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM44 nlim bn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* excess of the core's current over the limit, both at half scale
+* excess of the core's current over the limit
 XM30 over pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM31 over nlim vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM32 over over vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* core's current less the excess
+* core's current less the excess, back at full scale
 XM33 nmin pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM37 nmin over vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM38 nmin nmin vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 7.86 um rather than 8 takes out the mirror's own 1.7% gain at tt, where the limit is idle.
 XM39 pmin nmin vss vss sky130_fd_pr__nfet_01v8 W=7.86 L=2 nf=2 ad=1.14 as=2.28 pd=8.44 ps=16.88
 XM34 pmin pmin vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
@@ -80,6 +84,8 @@ XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * itself carries none.
 XR4 c x vss sky130_fd_pr__res_high_po_0p35 l={2*rcm1}
 XR5 x a vss sky130_fd_pr__res_high_po_0p35 l={2*rcm2}
+* The cascode line keeps the core's current, because limited it took 9 mV off the pair's margin at
+* ss_hot.
 XM20 vcasc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR8 vcasc x vss sky130_fd_pr__res_high_po_0p35 l={rcs}
 XC2 vcasc vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
