@@ -7,22 +7,10 @@
 vdd vdd 0 {vdd}
 
 * code and range pins, 1 kOhm source impedance
-vcode code 0 0
-vrangesel rangesel 0 0
-bd0 d0s 0 v = {vdig} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
-bd1 d1s 0 v = {vdig} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-bd2 d2s 0 v = {vdig} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-bd3 d3s 0 v = {vdig} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-bd4 d4s 0 v = {vdig} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-bd5 d5s 0 v = {vdig} * floor((v(code) + 0.25) / 32)
-brange ranges 0 v = {vdig} * v(rangesel)
-rd0 d0s d0 1k
-rd1 d1s d1 1k
-rd2 d2s d2 1k
-rd3 d3s d3 1k
-rd4 d4s d4 1k
-rd5 d5s d5 1k
-rrange ranges range 1k
+* One source per bit (code_pins.inc): with one code source decoded bit by bit, source stepping walked
+* the bank through the lower codes at code 63, failed at ff_cold and fell back to ngspice's
+* transient operating point.
+.include benches/code_pins.inc
 
 * 100 ohm differential source
 vsp sp 0 dc 0 ac 0.5
@@ -42,7 +30,10 @@ set num_threads=1
 foreach sel 0 1
   alter vrangesel dc = $sel
   foreach code 0 63
-    alter vcode dc = $code
+    foreach bit 0 1 2 3 4 5
+      let tmp = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+      alter vb$bit dc = $&tmp
+    end
     ac dec 200 10e6 2e9
     let g = db(v(outp) - v(outn))
     meas ac gmax max g

@@ -6,15 +6,23 @@
 * supply and ramp
 vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})
 
-* code and range pins, 1 kOhm source impedance
-vcode code 0 0
+* code and range pins, 1 kOhm source impedance, following the supply ramp
+* One source per bit, as in main: with one code source decoded bit by bit, source stepping walked the
+* bank through the lower codes at code 63, failed at ff_cold and fell back to ngspice's transient
+* operating point.
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
 vrangesel rangesel 0 0
-bd0 d0s 0 v = {vdig} * v(vdd) / {vdd} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
-bd1 d1s 0 v = {vdig} * v(vdd) / {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-bd2 d2s 0 v = {vdig} * v(vdd) / {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-bd3 d3s 0 v = {vdig} * v(vdd) / {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-bd4 d4s 0 v = {vdig} * v(vdd) / {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-bd5 d5s 0 v = {vdig} * v(vdd) / {vdd} * floor((v(code) + 0.25) / 32)
+bd0 d0s 0 v = {vdig} * v(vdd) / {vdd} * v(b0)
+bd1 d1s 0 v = {vdig} * v(vdd) / {vdd} * v(b1)
+bd2 d2s 0 v = {vdig} * v(vdd) / {vdd} * v(b2)
+bd3 d3s 0 v = {vdig} * v(vdd) / {vdd} * v(b3)
+bd4 d4s 0 v = {vdig} * v(vdd) / {vdd} * v(b4)
+bd5 d5s 0 v = {vdig} * v(vdd) / {vdd} * v(b5)
 brange ranges 0 v = {vdig} * v(vdd) / {vdd} * v(rangesel)
 rd0 d0s d0 1k
 rd1 d1s d1 1k
@@ -42,7 +50,10 @@ set worst = 1
 let tmp = @vdd[dc]
 set supply = "$&tmp"
 foreach code 0 63
-  alter vcode dc = $code
+  foreach bit 0 1 2 3 4 5
+    let tmp = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+    alter vb$bit dc = $&tmp
+  end
 
   * reference current with the supply held flat
   * Where ngspice's operating point does not converge it falls back to a transient one that starts
@@ -65,6 +76,7 @@ foreach code 0 63
     if tstep > tmax
       let tmax = tstep
     end
+    * A start from 0 V is what this bench measures, so the ramps run with uic.
     tran $&tstep $&tend 0 $&tmax uic
     let tfrom = $ramp + 1.5e-6
     meas tran iend avg i(vdd) from=$&tfrom to=$&tend

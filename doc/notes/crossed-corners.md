@@ -1,60 +1,91 @@
-# Block benches at the crossed corners
+# The filter at the crossed corners
 
-The locked corners pair slow devices with high passives, cold with the bottom supply, and so on.
-We ran the shortest bench of each block once at four crossings that the specification's ranges
-allow, with `make crossed` (configuration `benches/crossed.toml`):
+The locked corners pair slow devices with high passives and the bottom supply, and fast devices
+with low passives and the top supply. The kit's resistor, MIM and MOS corners vary independently,
+and the specification's supply and temperature ranges are operating conditions, so the filter must
+also hold where they cross. `signoff/crossed.toml` judges the specification's filter rows at four
+crossings, on the drawn integrator:
 
-| Corner | Devices | Supply | Temperature | Passives |
-|---|---|---|---|---|
-| ss_cold_high_supply | ss | 1.98 V | -40 C | high |
-| ff_hot_low_supply | ff | 1.62 V | 105 C | low |
-| ss_hot_low_passives | ss | 1.62 V | 105 C | low |
-| ff_cold_high_passives | ff | 1.98 V | -40 C | high |
+| Corner | Devices | Supply | Temperature | Passives | Locked neighbour |
+|---|---|---|---|---|---|
+| ss_cold_high_supply | ss | 1.98 V | -40 C | high | ss_cold (1.62 V) |
+| ff_hot_low_supply | ff | 1.62 V | 105 C | low | ff_hot (1.98 V) |
+| ss_hot_low_passives | ss | 1.62 V | 105 C | low | ss_hot (high passives) |
+| ff_cold_high_passives | ff | 1.98 V | -40 C | high | ff_cold (low passives) |
+
+Its stability bench (`benches/stab_crossed.sp`) kicks the filter only at the codes either side of
+every carry (0 to 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56 and 59 to 63) and at each channel's code
+with two neighbours each side, in both ranges. `make crossed-stab` runs every code at the four
+crossings, and `make vdd-sweep` steps the supply at ss_cold and ff_hot.
+
+## Bias current limit
+The beta multiplier holds gm at 1/R, so its current goes as 1/(mu Cox R^2). With low poly at 105 C
+and 1.62 V that raised every tail by 60% over ss_hot (1.06 mA against 0.66 mA in a k = 0.65 unit)
+and put the loads in triode, and the gain fell to -9 dB. The same path left 0.3 to 1.3 dB at ff,
+105 C and 1.62 V.
+
+Every line of the bias block below the core (tails, replicas, CMFB and follower line) now takes the
+smaller of the core's current and a limit that no poly sets. The limit is the current of an nfet
+with its gate at vdd, less a share of an lvt pfet with its gate at vss. The nfet makes the limit
+rise steeply with the supply, so it stays clear of the core wherever the supply is high. The pfet
+term is there because the nfet alone gave 19% more at ff than at ss at 1.62 V and 105 C, and ff then
+kept too much current. The core itself, its start-up and the cascode gate line are unchanged, and gm
+still follows one res_high_po wherever the limit is idle.
+
+| Corner | Core (uA) | Limit (uA) | Lines (uA) |
+|---|---|---|---|
+| tt | 42.4 | 76.0 | 42.2 |
+| ss_cold | 28.6 | 71.0 | 27.9 |
+| ss_hot | 42.8 | 43.7 | 41.3 |
+| ff_cold | 42.9 | 138.6 | 43.3 |
+| ff_hot | 65.0 | 75.4 | 65.6 |
+| ss_hot_low_passives | 70.5 | 43.7 | 41.6 |
+| ff_hot_low_supply | 62.7 | 47.6 | 45.8 |
+| ss_cold_high_supply | 29.8 | 128.1 | 30.2 |
+| ff_cold_high_passives | 27.6 | 138.6 | 28.3 |
+
+The core column is the reference branch, the lines column is what every line copies. The limit
+takes about 4% off at ss_hot, where it sits close to the core's current, and that is the only locked
+corner where it acts. The two extra branches cost 0.2 mA at tt.
+
+The supply split (three quarters of a supply change on the loads' VSD) is not mended by the bias.
+Its cold, high-supply end left the 287 MHz gain at 10.3 dB at ss_cold_high_supply, and the range-H
+damping unit of each biquad (XG2H in the biquad) went from 1.1 to 1.25 times k2 for it. That takes
+0.85 dB off range H at that corner and about 0.6 dB at the others.
 
 ## Results
-| Bench | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
-|---|---|---|---|---|
-| range: fl_min, fl_max, fh_min, fh_max (MHz) | 27.5, 214, 51.9, 404 | 35.1, 240, 66.9, 451 | 34.0, 223, 64.3, 415 | 28.8, 232, 54.4, 437 |
-| range: peak gain at codes 0 and 63 (dB) | 9.3 to 11.3 | 0.2 to 1.3 | -8.9 to -8.6 | 8.0 to 9.8 |
-| gm_unit: Gm (mS), IM3 (dBc), margin (mV) | 6.19, -28.0, 177 | 6.18, -38.7, 115 | 5.95, -43.1, 74 | 6.45, -25.6, 195 |
-| buffer gain (dB) | -1.12 | -1.09 | -1.01 | -1.17 |
-| cmfb: worst margin (deg), loop | 75.8, 3a | 32.6, 3b range L code 63 | 54.8, 3b range L code 63 | 75.2, 3a |
-| startup ratio | 1.007 | 0.993 | 1.002 | 1.008 |
+Figures from `signoff sim signoff/crossed.toml` of each bench at each crossing, on 2026-12-20,
+commit RESULTS_COMMIT.
 
-## What failed
-- ss_hot_low_passives: the filter loses its gain (-8.6 to -8.9 dB at the end codes). Low poly
-  raises the beta multiplier's current (it goes as 1/R squared), and slow devices at 105 C and
-  1.62 V then have no headroom left for it, so the loads fall into triode and the node losses
-  swamp the damping. ff_hot_low_supply is on the same path (0.2 to 1.3 dB).
-- The CMFB loop of biquad B's node 3, range L, code 63, has 32.6 degrees at ff_hot_low_supply and
-  54.8 at ss_hot_low_passives. In range L only the k = 1 units hold its fast common-mode path.
-- ff_cold_high_passives: the start-up bench first gave no figure, because the operating point at
-  code 63 fell back to a transient one at 0 V supply and the bench ramped to that value. The bench
-  now holds its supply flat for the operating point (see `main-op-fallback.md`) and gives 1.008.
+RESULTS_TABLE
 
-None of these corners is in the locked set, so no row fails. The gain and the loop stand in
-`signoff/pending` with their figures until they are mended: the gain at low passives needs the bias current to stop following
-1/R squared where the supply is low, and the loop needs more of the feedforward path on biquad B's
-node 3.
+The gain, rejection, bandwidth, noise and start-up rows hold at every crossing. The CMFB margin and
+the stability rows fail at the two hot crossings with low passives, where biquad B's node common
+modes ring once the losses are gone (design note on common-mode ringing in biquad B). Before the
+limit, ss_hot_low_passives had 67.4 degrees and no ringing code but -9 dB of gain.
 
-Figures are from `signoff sim benches/crossed.toml range gm_unit buffer cmfb startup` on
-2026-12-20 with the design of commit d73a155, and the start-up figure at ff_cold_high_passives from
-a rerun of that bench after its fix.
+## Attempts that did not hold
+Each was simulated at the crossings named, with development decks of the bias block through the
+project's benches, which are not kept in the project.
 
-## Rerun on the drawn integrator
-`make crossed` was run again once the filter benches simulated the extracted integrator (the bank
-with smaller upper switches and no fixed part, range H's damping unit at 1.1 k2), on the design of
-commit 9dcd942 on 2026-12-20.
+| Attempt | Figures | Why it was dropped |
+|---|---|---|
+| Every line cut to 0.8 and 0.65 of the core, at every corner | ss_hot_low_passives peak gain -2.7 to -1.3 dB (0.8) and 0.8 to 2.7 dB (0.65); ff_hot_low_supply 1.9 to 3.9 and 3.0 to 5.0 dB | A fixed cut takes the same share at every corner; at 0.75 the noise at ss_hot rose from 23.5 to 25.8 nV/rtHz |
+| Limit through a pfet in series with each line's source | lines carried 22 uA against a 40 uA limit at ss_hot_low_passives | The two series devices share the headroom, so the smaller current is not copied |
+| Limit as an nfet at vdd sinking the excess node directly | limit 43.5 uA at ss_hot and 57.9 uA at ss_hot_low_passives; gain -1.0 dB there | The nfet is in triode, so the limit followed the excess |
+| nfet limit alone, full scale at 40 uA at ss_hot | ss_hot_low_passives gain 3.6 to 4.5 dB but noise 25.8 nV/rtHz; ss_hot noise 24.85 | Too close to the noise limit at ss_hot |
+| nfet limit alone, 42 uA at ss_hot | ff_hot_low_supply gain 2.78 dB (48 MHz) and 2.98 dB (100 MHz) | ff kept 19% more current than ss |
+| pfet term sourced straight into the limit's diode | ff over ss 1.13 at best | The pfet sat in triode at the diode's voltage |
+| vcm lifted by the excess of the limit over the core at the top supply, cold | 0.3 uA at ss_cold_high_supply with one sink size, 4.1 uA and vcm at 1.74 V (gain -9.6 dB) with the next | The current lands in the pair replica's diode and a moves with it; no usable setting |
 
-| Bench | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
-|---|---|---|---|---|
-| range: fl_min, fl_max, fh_min, fh_max (MHz) | 26.7, 224, 50.7, 422 | 33.5, 233, 63.5, 438 | 32.5, 219, 61.4, 409 | 27.6, 237, 52.5, 447 |
-| range: peak gain at codes 0 and 63 (dB) | 8.9 to 11.5 | -0.3 to 1.3 | -9.5 to -8.8 | 7.8 to 10.0 |
-| gm_unit: Gm (mS), IM3 (dBc), margin (mV) | 6.19, -28.0, 177 | 6.18, -38.7, 115 | 5.95, -43.1, 74 | 6.45, -25.6, 195 |
-| buffer gain (dB) | -1.12 | -1.09 | -1.01 | -1.17 |
-| cmfb: worst margin (deg), loop | 77.1, 3a | 42.5, 3b range L code 63 | 67.4, 3b range L code 63 | 77.0, 3a |
-| startup ratio | 1.008 | 0.995 | 1.003 | 1.007 |
+## Supply sweep
+SWEEP
 
-The gain still collapses with low passives at 105 C and 1.62 V. Biquad B's node-3 loop has
-42.5 degrees at ff_hot_low_supply, better than before, and 67.4 at ss_hot_low_passives, which now
-meets the 60 degrees. Both items stay in `signoff/pending`.
+## Full stability sweep
+STABFULL
+
+## CPU time
+CPU seconds of one run on one core of the shared 8-core machine at each crossing, from the runs
+above. A full `signoff run` of the configuration runs the five benches at four crossings.
+
+CPUTABLE
