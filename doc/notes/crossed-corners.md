@@ -55,14 +55,72 @@ damping unit of each biquad (XG2H in the biquad) went from 1.1 to 1.25 times k2 
 
 ## Results
 Figures from `signoff sim signoff/crossed.toml` of each bench at each crossing, on 2026-12-20,
-commit RESULTS_COMMIT.
+the circuit of commit 92d0673 (later commits changed comments and benches only).
 
-RESULTS_TABLE
+| Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
+|---|---|---|---|---|---|
+| gain_48 | 3 to 10 dB | 9.55 | 3.33 | 3.27 | 8.51 |
+| gain_100 | 3 to 10 dB | 9.90 | 3.53 | 3.61 | 8.67 |
+| gain_287 | 3 to 10 dB | 9.47 | 3.27 | 3.45 | 8.15 |
+| rej3_48 | at least 40 dB | 48.84 | 42.82 | 43.15 | 47.73 |
+| rej3_100 | at least 40 dB | 49.72 | 42.47 | 43.90 | 48.42 |
+| rej3_287 | at least 40 dB | 50.32 | 44.13 | 44.89 | 49.17 |
+| bw_48 | 8 to 25 % | 11.14 | 15.44 | 15.06 | 12.00 |
+| bw_100 | 8 to 25 % | 11.29 | 15.36 | 14.86 | 12.18 |
+| bw_287 | 8 to 25 % | 11.87 | 15.49 | 14.92 | 12.66 |
+| noise | at most 25 nV/rtHz | 13.50 | 23.51 | 24.74 | 13.88 |
+| cmfb_pm | at least 60 deg | 77.12 | **-31.23** (missed) | **-11.21** (missed) | 77.11 |
+| startup | 0.95 to 1.05 | 1.007 | 1.003 | 1.004 | 1.006 |
+| no_oscillation | at most 0 | 0 | **37** (missed) | **19** (missed) | 0 |
+
+Before the change the two hot crossings read as follows (ac bench, same configuration, commit
+ced64c6's design).
+
+| Figure | ff_hot_low_supply | ss_hot_low_passives |
+|---|---|---|
+| gain at 48, 100, 287 MHz (dB) | 0.31, 0.44, 0.32 | -8.96, -8.94, -9.23 |
+| rejection at 48, 100, 287 MHz (dB) | 39.6, 39.5, 40.7 | 30.7, 30.7, 31.7 |
+| bandwidth at 48, 100, 287 MHz (%) | 18.1, 17.9, 17.8 | 30.1, 29.6, 29.3 |
 
 The gain, rejection, bandwidth, noise and start-up rows hold at every crossing. The CMFB margin and
 the stability rows fail at the two hot crossings with low passives, where biquad B's node common
 modes ring once the losses are gone (design note on common-mode ringing in biquad B). Before the
 limit, ss_hot_low_passives had 67.4 degrees and no ringing code but -9 dB of gain.
+
+## Locked corners after the change
+Every locked row still holds. These figures moved by more than 0.2% between the design of commit
+ced64c6 and this one; each pair is before and after, from `signoff sim signoff/nonet.toml` of the
+same bench at the same corner on 2026-12-20 (the before runs on a copy of ced64c6 with the same
+extraction).
+
+| Bench | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| ac | ss_hot | gain at 48, 100, 287 MHz (dB) | 3.73, 3.91, 4.21 | 4.43, 4.60, 4.62 |
+| ac | ss_hot | rejection at 48, 100, 287 MHz (dB) | 42.65, 42.94, 45.28 | 43.90, 44.48, 44.00 |
+| ac | ss_hot | bandwidth at 48, 100, 287 MHz (%) | 15.12, 15.09, 14.94 | 14.58, 14.62, 14.82 |
+| ac | ss_hot | adj16_100 (dB) | 6.84 | 9.49 |
+| ac | tt | gain, rejection, bandwidth at 287 MHz | 8.43 dB, 48.70 dB, 12.19% | 7.68 dB, 48.05 dB, 12.56% |
+| ac | ss_cold | gain, bandwidth at 287 MHz | 9.41 dB, 12.16% | 8.68 dB, 12.44% |
+| ac | ss_cold | adj16_100 (dB) | 12.94 | 11.55 |
+| ac | ff_cold | gain, rejection, bandwidth at 287 MHz | 8.28 dB, 48.64 dB, 11.76% | 7.51 dB, 47.82 dB, 12.18% |
+| ac | ff_cold | adj16_100 (dB) | 11.00 | 10.68 |
+| ac | ff_hot | gain, rejection, bandwidth at 287 MHz | 5.21 dB, 45.34 dB, 13.91% | 4.52 dB, 44.67 dB, 14.38% |
+| ac | ff_hot | adj16_100 (dB) | 6.91 | 6.66 |
+| noise | ss_hot, ss_cold, tt (nV/rtHz) | vn_100 | 23.55, 14.53, 16.48 | 23.78, 15.11, 16.56 |
+| im3 | ss_hot | sat_margin (pair), tail, load (mV) | 53.66, 100.3, 87.3 | 58.60, 107.9, 106.9 |
+| im3 | ss_hot | im3 (dBc) | -16.52 | -15.96 |
+| loss | ss_hot | loss_share (%) | 57.32 | 55.31 |
+| idd | tt | idd (mA) | 23.32 | 23.51 |
+| range | tt | fl_max, fl_min (MHz) | 233.3, 30.41 | 232.3, 30.30 |
+| range | ff_cold | fl_max, fh_min (MHz) | 297.7, 78.63 | 298.8, 78.97 |
+
+The range at ss_hot went from 180.1 to 175.9 MHz (fl_max) and from 339.1 to 331.2 MHz (fh_max,
+still above the 310 MHz stretch), against the datasheet's figures of the clean-clone CI run of
+a4847d6. The CMFB margin at ss_cold is 78.81 degrees (78.84 before), the start-up ratio at ss_cold
+1.0131 (1.0137), and the stability bench finds no ringing code at ss_hot and ff_cold. At ss_cold
+the lines carry 2.5% less than the core, which is the limit stage's own mirror error there, and
+the noise moved with it. The range-H damping takes 0.7 to 0.8 dB off the 287 MHz gain at every
+locked corner but ss_hot, where the limit gives it back.
 
 ## Attempts that did not hold
 Each was simulated at the crossings named, with development decks of the bias block through the
@@ -79,7 +137,28 @@ project's benches, which are not kept in the project.
 | vcm lifted by the excess of the limit over the core at the top supply, cold | 0.3 uA at ss_cold_high_supply with one sink size, 4.1 uA and vcm at 1.74 V (gain -9.6 dB) with the next | The current lands in the pair replica's diode and a moves with it; no usable setting |
 
 ## Supply sweep
-SWEEP
+`make vdd-sweep` steps vdd from 1.62 to 1.98 V at the locked corners' process, temperature and
+passives (the code and range pins follow the supply) and prints the peak gain at codes 0 and 63 of
+both ranges. These are the end codes, not the channel codes, so they bracket the channel gains of
+the ac bench. ff_hot at 1.62 V is ff_hot_low_supply, and ss_cold at 1.98 V is ss_cold_high_supply.
+
+| vdd (V) | ff_hot: L0, L63, H0, H63 (dB) | ss_cold: L0, L63, H0, H63 (dB) |
+|---|---|---|
+| 1.62 | 3.74, 3.57, 4.21, 2.33 | 8.97, 8.91, 9.69, 7.04 |
+| 1.68 | 4.10, 3.90, 4.56, 2.63 | 9.19, 9.13, 9.94, 7.33 |
+| 1.74 | 4.35, 4.20, 4.87, 2.97 | 9.44, 9.47, 10.18, 7.57 |
+| 1.80 | 4.54, 4.39, 5.12, 3.12 | 9.57, 9.55, 10.35, 7.75 |
+| 1.86 | 4.62, 4.61, 5.35, 3.33 | 9.67, 9.80, 10.45, 7.87 |
+| 1.92 | 4.76, 4.81, 5.53, 3.50 | 9.70, 9.82, 10.58, 8.02 |
+| 1.98 | 4.99, 5.07, 5.78, 3.77 | 9.83, 10.03, 10.62, 8.02 |
+
+The gain rises with the supply at both corners, by 1.2 to 1.6 dB at ff_hot and 0.9 to 1.0 dB at
+ss_cold over the range, which is the supply split still at work. Range H's code 0 (390 to 420 MHz
+at ss_cold) and range L's code 63 (below 30 MHz) pass 10 dB above 1.74 and 1.98 V at ss_cold, but
+no channel sits there: the ac bench gives 9.47 to 9.90 dB at the channels at 1.98 V. At ff_hot and
+1.62 V range H's code 63 (about 60 MHz, below range H's use) is at 2.3 dB, and the channels give
+3.27 to 3.53 dB. The runs took 56 s (ff_hot) and 276 s (ss_cold) of CPU on 2026-12-20, with one
+operating point at ss_cold ending in ngspice's transient fallback.
 
 ## Full stability sweep
 STABFULL

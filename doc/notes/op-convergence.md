@@ -68,3 +68,23 @@ with the hints and 47.32 dB without them, which is the bench's own power-up figu
 Figures are from `signoff sim` runs of the ac bench at tt, ss_cold and ff_cold, of im3 and noise
 at tt, ss_cold and ff_cold and of main at ff_cold on 2026-12-20, against the clean-clone CI run of
 e96bee9.
+
+## Range and start-up benches
+The last clean-clone CI run found the range, start-up and main benches reaching some operating
+points only through ngspice's transient fallback. With the bias block's current limit in place we
+reran range and start-up at tt and ff_cold: at tt every operating point converged in gmin stepping,
+and at ff_cold both fell back at code 63 (range in both ranges, start-up once). Both benches still
+decoded one code source bit by bit, which walked the bank through the lower codes during source
+stepping, the cause found earlier for the filter benches. They now drive one source per bit, as
+`benches/code_pins.inc` and the main bench do, and at ff_cold every operating point converges in
+source stepping. The figures are unchanged (fl_min 41.710 against 41.710 MHz, fh_min 78.959
+against 78.967 MHz, start_ratio 1.0025 against 1.0031) and the runs are shorter (range 65 s
+against 122 s, start-up 172 s against 219 s of CPU). The start-up bench's ramps still start with
+`uic`, because a start from 0 V is what it measures.
+
+At the crossed corners with 1.98 V and -40 C the ac and stability benches still fall back at
+some codes (ac three times at ss_cold_high_supply, also with the bias before the limit), which
+costs about two minutes of CPU there. The main bench was not rerun.
+
+Figures are from `signoff sim signoff/nonet.toml range` and `startup` at tt and ff_cold, and from
+a copy of the range deck with one source per bit at ff_cold, on 2026-12-20.
