@@ -24,7 +24,7 @@ XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25
 * Every line below the core takes the smaller of the core's current and this limit, which no poly
 * sets. The core's current goes as 1/R squared, and at 1.62 V and 105 C with low poly it put the
 * loads in triode. The nfet with its gate at vdd makes the limit rise steeply with the supply, so it
-* stays clear of the core at every locked corner but ss_hot, where it takes about 4% off. The pfet
+* stays clear of the core at every locked corner but ss_hot, where it takes 7% off. The pfet
 * term is subtracted because it grows more from ss to ff than the nfet does: without it ff at 1.62 V
 * kept 19% more current than ss and lost its gain.
 XM35 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -36,17 +36,20 @@ still follows one res_high_po wherever the limit is idle.
 |---|---|---|---|
 | tt | 42.4 | 76.0 | 42.2 |
 | ss_cold | 28.6 | 71.0 | 27.9 |
-| ss_hot | 42.8 | 43.7 | 41.3 |
+| ss_hot | 42.8 | 41.9 | 39.9 |
 | ff_cold | 42.9 | 138.6 | 43.3 |
-| ff_hot | 65.0 | 75.4 | 65.6 |
-| ss_hot_low_passives | 70.5 | 43.7 | 41.6 |
-| ff_hot_low_supply | 62.7 | 47.6 | 45.8 |
+| ff_hot | 65.0 | 72.5 | 65.6 |
+| ss_hot_low_passives | 70.5 | 41.9 | 40.6 |
+| ff_hot_low_supply | 62.7 | 45.7 | 44.1 |
 | ss_cold_high_supply | 29.8 | 128.1 | 30.2 |
 | ff_cold_high_passives | 27.6 | 138.6 | 28.3 |
 
-The core column is the reference branch, the lines column is what every line copies. The limit
-takes about 4% off at ss_hot, where it sits close to the core's current, and that is the only locked
-corner where it acts. The two extra branches cost 0.2 mA at tt.
+The core column is the beta multiplier's own branch and the lines column is what every line
+copies, both from operating points of the whole filter (range L, code 0) on 2026-12-20. The limit
+takes 7% off at ss_hot, where it sits just below the core's current, and that is the only locked
+corner where it acts. The lines sit a little under the limit where it acts, because the excess
+is taken off through one more mirror. The limit's branches and the larger range-H damping unit raise the supply
+current at tt from 23.32 to 23.51 mA (range H, code 63).
 
 The supply split (three quarters of a supply change on the loads' VSD) is not mended by the bias.
 Its cold, high-supply end left the 287 MHz gain at 10.3 dB at ss_cold_high_supply, and the range-H
@@ -55,7 +58,10 @@ damping unit of each biquad (XG2H in the biquad) went from 1.1 to 1.25 times k2 
 
 ## Results
 Figures from `signoff sim signoff/crossed.toml` of each bench at each crossing, on 2026-12-20,
-the circuit of commit 92d0673 (later commits changed comments and benches only).
+with the circuit of commit 92d0673 (later commits changed comments and benches only). The start-up
+figures come from the deck with one source per code bit (commit 0af3d15). The stability figures at
+ss_hot_low_passives and ff_cold_high_passives come from the deck's first version, which took one
+neighbour of each channel code instead of two.
 
 | Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
 |---|---|---|---|---|---|
@@ -70,7 +76,7 @@ the circuit of commit 92d0673 (later commits changed comments and benches only).
 | bw_287 | 8 to 25 % | 11.87 | 15.49 | 14.92 | 12.66 |
 | noise | at most 25 nV/rtHz | 13.50 | 23.51 | 24.74 | 13.88 |
 | cmfb_pm | at least 60 deg | 77.12 | **-31.23** (missed) | **-11.21** (missed) | 77.11 |
-| startup | 0.95 to 1.05 | 1.007 | 1.003 | 1.004 | 1.006 |
+| startup | 0.95 to 1.05 | 1.009 | 1.003 | 1.004 | 1.006 |
 | no_oscillation | at most 0 | 0 | **37** (missed) | **19** (missed) | 0 |
 
 Before the change the two hot crossings read as follows (ac bench, same configuration, commit
@@ -161,10 +167,36 @@ no channel sits there: the ac bench gives 9.47 to 9.90 dB at the channels at 1.9
 operating point at ss_cold ending in ngspice's transient fallback.
 
 ## Full stability sweep
-STABFULL
+`make crossed-stab` (every code of both ranges, `benches/stab.sp`) was run once at each crossing
+on 2026-12-20, on the circuit of commit 92d0673.
+
+| Crossing | Ringing codes of 128 | CPU (s) |
+|---|---|---|
+| ss_cold_high_supply | 0 | 559 |
+| ff_cold_high_passives | 0 | 425 |
+| ff_hot_low_supply | 125 (61 in range L, 64 in range H) | 554 |
+| ss_hot_low_passives | 63 (every range-L code but one, none in range H) | 394 |
+
+The cold crossings are clean at every code. At the hot crossings every ringing code is the node
+common mode, as in the channel-and-carry deck, and range H at ss_hot_low_passives is clean.
 
 ## CPU time
 CPU seconds of one run on one core of the shared 8-core machine at each crossing, from the runs
 above. A full `signoff run` of the configuration runs the five benches at four crossings.
 
-CPUTABLE
+| Bench | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives | All four |
+|---|---|---|---|---|---|
+| ac | 162 | 34 | 48 | 73 | 317 |
+| noise | 91 | 28 | 32 | 28 | 179 |
+| cmfb | 49 | 38 | 45 | 156 | 288 |
+| startup | 73 | 55 | 46 | 86 | 260 |
+| stab | 191 | 226 | 184 | 198 | 799 |
+| Total | 566 | 381 | 355 | 541 | 1843 |
+
+The slowest run of each bench is ac 2.7 minutes, noise 1.5, cmfb 2.6, start-up 1.4 and stab 3.8,
+and the configuration takes about 31 core-minutes in all, about 1 over its budget of 30. The stab
+figures at ss_hot_low_passives and ff_cold_high_passives are from the deck with one neighbour per
+channel code, so the final deck adds a few codes there. The machine carried other jobs, so a
+repeated run differs by up to 30% (stab at ss_cold_high_supply took 266 s in an earlier run of
+the first deck). Most of ac's time at ss_cold_high_supply is three operating points that end in
+ngspice's transient fallback.
