@@ -142,16 +142,16 @@ foreach sel 0 1
   setplot const
   let stab_visited = vector(64) * 0
   foreach pick 0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63 $extra
-  if $pick < 0
-    continue
-  end
-  if $pick > 63
-    continue
-  end
-  if const.stab_visited[$pick] > 0
-    continue
-  end
-  let const.stab_visited[$pick] = 1
+    if $pick < 0
+      continue
+    end
+    if $pick > 63
+      continue
+    end
+    if const.stab_visited[$pick] > 0
+      continue
+    end
+    let const.stab_visited[$pick] = 1
     let code = $pick
     alter vcode dc = $&code
     let period = 1 / $f0 + code / 63 * (1 / $f63 - 1 / $f0)

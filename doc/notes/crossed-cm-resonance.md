@@ -14,7 +14,7 @@ is below zero.
 | ss_hot_low_passives | before the limit | 67.4 | 3b, range L, code 63 | 0 |
 | ss_hot_low_passives | with the limit | -11.2 | 2b, range L, code 0 | 19 |
 | ff_hot_low_supply | before the limit | 42.5 | 3b, range L, code 63 | 48 |
-| ff_hot_low_supply | with the limit | -34.1 | 2b, range H, code 63 | 37 |
+| ff_hot_low_supply | with the limit | -31.2 | 2b, range L, code 0 | 37 |
 
 At the locked ss_hot, which has the same current and the high passives, the same loops improved
 (3b at range L, code 0 went from 67.0 degrees with a second crossing to 98.6 with one) and the
@@ -45,6 +45,8 @@ is: a common-mode path in the integrator or at the followers that holds the node
 20 to 50 MHz without adding differential loss. That is outside the bias, and the integrator is
 being redrawn, so it stays open.
 
-Figures are from `signoff sim signoff/crossed.toml stab` and `cmfb` at the crossings on 2026-12-20,
-and from development decks of the bias variants through the same benches, which are not kept in
-the project.
+Figures are from `signoff sim signoff/crossed.toml stab` and `cmfb` at the crossings on 2026-12-20
+(the circuit of commit 92d0673, and a copy of ced64c6 for the design before the limit), except the
+42.5 degrees before the limit at ff_hot_low_supply, which is from `make crossed` on 9dcd942. The
+variants in the second table are development copies of the bias block run through the same
+benches, which are not kept in the project.
