@@ -46,7 +46,7 @@ is: a common-mode path in the integrator or at the followers that holds the node
 being redrawn, so it stays open.
 
 Figures are from `signoff sim signoff/crossed.toml stab` and `cmfb` at the crossings on 2026-12-20
-(the circuit of commit 92d0673, and a copy of ced64c6 for the design before the limit), except the
+(the circuit of commit 92d0673, and the bias block of ced64c6 for the design before the limit), except the
 42.5 degrees before the limit at ff_hot_low_supply, which is from `make crossed` on 9dcd942. The
 variants in the second table are development copies of the bias block run through the same
 benches, which are not kept in the project.
