@@ -106,15 +106,17 @@ extraction).
 | ac | ss_hot | bandwidth at 48, 100, 287 MHz (%) | 15.12, 15.09, 14.94 | 14.58, 14.62, 14.82 |
 | ac | ss_hot | adj16_100 (dB) | 6.84 | 9.49 |
 | ac | tt | gain, rejection, bandwidth at 287 MHz | 8.43 dB, 48.70 dB, 12.19% | 7.68 dB, 48.05 dB, 12.56% |
+| ac | tt | adj16_100 (dB) | 12.60 | 12.73 |
 | ac | ss_cold | gain, bandwidth at 287 MHz | 9.41 dB, 12.16% | 8.68 dB, 12.44% |
 | ac | ss_cold | adj16_100 (dB) | 12.94 | 11.55 |
 | ac | ff_cold | gain, rejection, bandwidth at 287 MHz | 8.28 dB, 48.64 dB, 11.76% | 7.51 dB, 47.82 dB, 12.18% |
 | ac | ff_cold | adj16_100 (dB) | 11.00 | 10.68 |
 | ac | ff_hot | gain, rejection, bandwidth at 287 MHz | 5.21 dB, 45.34 dB, 13.91% | 4.52 dB, 44.67 dB, 14.38% |
 | ac | ff_hot | adj16_100 (dB) | 6.91 | 6.66 |
-| noise | ss_hot, ss_cold, tt (nV/rtHz) | vn_100 | 23.55, 14.53, 16.48 | 23.78, 15.11, 16.56 |
+| noise | ss_hot, ss_cold, tt, ff_cold | vn_100 (nV/rtHz) | 23.55, 14.53, 16.48, 12.67 | 23.78, 15.11, 16.56, 12.63 |
 | im3 | ss_hot | sat_margin (pair), tail, load (mV) | 53.66, 100.3, 87.3 | 58.60, 107.9, 106.9 |
 | im3 | ss_hot | im3 (dBc) | -16.52 | -15.96 |
+| im3 | ff_hot | sat_margin (cascode) (mV), im3 (dBc) | 63.27, -16.22 | 63.05, -16.17 |
 | loss | ss_hot | loss_share (%) | 57.32 | 55.31 |
 | idd | tt | idd (mA) | 23.32 | 23.51 |
 | range | tt | fl_max, fl_min (MHz) | 233.3, 30.41 | 232.3, 30.30 |
