@@ -4,7 +4,7 @@
 Once the bias limited the tail current at 1.62 V and 105 C, the filter's gain came back into its
 window at ff_hot_low_supply and ss_hot_low_passives, but the stability bench found the node common
 modes ringing in the late window: 37 codes at ff_hot_low_supply (both ranges, up to 0.73 V peak to
-peak) and 19 at ss_hot_low_passives (range L only, up to 14 mV). ff_hot_low_supply already rang
+peak) and 20 at ss_hot_low_passives (range L only, up to 14 mV). ff_hot_low_supply already rang
 before the limit, at 48 codes and up to 0.63 V. The CMFB bench agrees. The loops of biquad B's nodes 2
 and 3 cross unity three times, with a second crossing between 24 and 45 MHz, and their worst margin
 is below zero.
@@ -12,7 +12,7 @@ is below zero.
 | Crossing | Design | Worst CMFB margin (deg) | Loop | Ringing codes |
 |---|---|---|---|---|
 | ss_hot_low_passives | before the limit | 67.4 | 3b, range L, code 63 | 0 |
-| ss_hot_low_passives | with the limit | -11.2 | 2b, range L, code 0 | 19 |
+| ss_hot_low_passives | with the limit | -11.2 | 2b, range L, code 0 | 20 |
 | ff_hot_low_supply | before the limit | 42.5 | 3b, range L, code 63 | 48 |
 | ff_hot_low_supply | with the limit | -31.2 | 2b, range L, code 0 | 37 |
 

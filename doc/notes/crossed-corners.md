@@ -59,9 +59,7 @@ damping unit of each biquad (XG2H in the biquad) went from 1.1 to 1.25 times k2 
 ## Results
 Figures from `signoff sim signoff/crossed.toml` of each bench at each crossing, on 2026-12-20,
 with the circuit of commit 92d0673 (later commits changed comments and benches only). The start-up
-figures come from the deck with one source per code bit (commit 0af3d15). The stability figures at
-ss_hot_low_passives and ff_cold_high_passives come from the deck's first version, which took one
-neighbour of each channel code instead of two.
+figures come from the deck with one source per code bit (commit 0af3d15).
 
 | Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_passives | ff_cold_high_passives |
 |---|---|---|---|---|---|
@@ -77,7 +75,7 @@ neighbour of each channel code instead of two.
 | noise | at most 25 nV/rtHz | 13.50 | 23.51 | 24.74 | 13.88 |
 | cmfb_pm | at least 60 deg | 77.12 | **-31.23** (missed) | **-11.21** (missed) | 77.11 |
 | startup | 0.95 to 1.05 | 1.009 | 1.003 | 1.004 | 1.006 |
-| no_oscillation | at most 0 | 0 | **37** (missed) | **19** (missed) | 0 |
+| no_oscillation | at most 0 | 0 | **37** (missed) | **20** (missed) | 0 |
 
 Before the change the two hot crossings read as follows (ac bench, same configuration, commit
 ced64c6's design).
@@ -192,13 +190,11 @@ above. A full `signoff run` of the configuration runs the five benches at four c
 | noise | 91 | 28 | 32 | 28 | 179 |
 | cmfb | 49 | 38 | 45 | 156 | 288 |
 | startup | 73 | 55 | 46 | 86 | 260 |
-| stab | 191 | 226 | 184 | 198 | 799 |
-| Total | 566 | 381 | 355 | 541 | 1843 |
+| stab | 191 | 226 | 133 | 145 | 695 |
+| Total | 566 | 381 | 304 | 488 | 1739 |
 
 The slowest run of each bench is ac 2.7 minutes, noise 1.5, cmfb 2.6, start-up 1.4 and stab 3.8,
-and the configuration takes about 31 core-minutes in all, about 1 over its budget of 30. The stab
-figures at ss_hot_low_passives and ff_cold_high_passives are from the deck with one neighbour per
-channel code, so the final deck adds a few codes there. The machine carried other jobs, so a
-repeated run differs by up to 30% (stab at ss_cold_high_supply took 266 s in an earlier run of
-the first deck). Most of ac's time at ss_cold_high_supply is three operating points that end in
-ngspice's transient fallback.
+and the configuration takes about 29 core-minutes in all. The machine carried other jobs, so a
+repeated run differs by up to 30% (stab at ss_cold_high_supply took 266 s in an earlier run with
+one neighbour per channel code). Most of ac's time at ss_cold_high_supply is three operating points
+that end in ngspice's transient fallback.
