@@ -25,9 +25,9 @@ XM6 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 ad=5.8 as=7.25
 * sets. The core's current goes as 1/R squared, and at 1.62 V and 105 C with low poly it put the
 * loads in triode. The nfet with its gate on en (vdd while the filter runs) makes the limit rise
 * steeply with the supply, so it stays clear of the core at every locked corner but ss_hot, where it
-* takes about 4% off. The pfet term is subtracted because it grows more from ss to ff than the nfet
-* does: without it ff at 1.62 V kept 19% more current than ss and lost its gain. Both branches take
-* their gates from the enable decode, so they stop in power-down.
+* takes 7% off. The pfet term is subtracted because it grows more from ss to ff than the nfet does:
+* without it ff at 1.62 V kept 19% more current than ss and lost its gain. Both branches take their
+* gates from the enable decode, so they stop in power-down.
 XM35 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM36 plim en vss vss sky130_fd_pr__nfet_01v8 W=1.54 L=4 ad=0.447 as=0.447 pd=3.7 ps=3.7
 XM40 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
