@@ -208,3 +208,130 @@ with no part in it. The findings below are numbered as in that review.
      - The model must be within about 0.8% at the low end for the search to land within a code.
      - Not built yet.
      - Pending model_f0, model_search.
+
+Third review
+------------
+
+The landed design was read again as a whole, its model, search logic and flow were run with
+slips planted in copies, and the README was followed on a clean clone. The plan's third revision
+(crossed corners, power-down) was reviewed by reading. The findings are numbered as in that
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 32 32 21
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - serious
+     - Outside the locked pairings the gain leaves its window (-9.5 to 11.5 dB at the four
+       crossings of the design note on crossed corners).
+     - Every line of the bias below the core takes the smaller of the core's current and a
+       supply-referenced limit that no poly sets, and the range-H damping unit went to 1.25 k2.
+       Gain, rejection, bandwidth, noise and start-up hold at all four crossings. The CMFB margin
+       and no_oscillation rows still fail at the two hot, low-passive crossings, where biquad B's
+       node common modes ring (``doc/notes/crossed-cm-resonance.md``); they stay pending.
+     - Configuration ``signoff/crossed.toml`` (gain, rejection, bandwidth, noise, cmfb_pm,
+       startup, no_oscillation at the four crossings); the supply sweep in the crossed-corners
+       note.
+   * - T2
+     - serious
+     - With the tails off first the loads pull every node to vdd, and a companion filter sharing
+       the mixer input draws current through our followers.
+     - The enable pin stops the bias and start-up, turns tails and loads off, clamps every
+       resonator node to vdd (a clamp to vss would carry the lvt loads' leakage, about 35 uA at
+       ff_hot), and opens a PMOS switch in each follower's drain
+       (``doc/notes/power-down.md``).
+     - Rows idd_off, out_leak, wake_up and startup_toggle; fault follower_switch_bypassed
+       (row out_leak).
+   * - T3
+     - serious
+     - Entering and leaving power-down carries the bank's bit terminals past the rails.
+     - Not mended yet. The clamps move the nodes from about 1.1 V to vdd and back, and the
+       terminals follow through their MIMs; the order of tails, loads, clamps and bank pulls is
+       still to be chosen against the stress row.
+     - Pending row stress.
+   * - T4
+     - moderate
+     - A stress row at the kit's 1.95 V cannot pass at 1.98 V; off bits' terminals ride above
+       vdd in normal operation.
+     - The row is defined against the supply in use, and the README states the 30 mV past the
+       kit's range. The row and the bank's parking level are not built yet.
+     - Pending row stress.
+   * - T5
+     - serious
+     - The IM3 note blamed the quad's shape.
+     - Rewritten from our own runs: the input device swings 0.45 to 1.61 mA about 1.03 mA at tt;
+       linear resistors in place of the quads gain 3.7 dB (``make im3-linear``); the 10 mA that
+       range L leaves idle buys about 5 dB and loses the gain row (``make im3-budget``). Rows im3
+       and im3_mismatch are out of reach in the specification's limits.
+     - Rows im3, im3_mismatch; the design note on IM3 attempts.
+   * - T6
+     - moderate
+     - The headroom row read one unit of each integrator in range L at 100 MHz only.
+     - The headroom bench reads tail, pair, cascode and load of every running unit at 48 and
+       100 MHz in range L and 287 MHz in range H under the IM3 test's tones.
+     - Row cell_headroom.
+   * - T7
+     - moderate
+     - The main bench's 300 MHz tone coincides with the filter's own third harmonic.
+     - The blocker sits at 295 MHz, and a 200 ns window holds whole periods of both tones and the
+       harmonic. The typical figure moved from 49.9 to 47.3 dB.
+     - Rows main_typical, main; the tones tests (case rej3_harmonic).
+   * - T8
+     - serious
+     - The search bench missed four of eight planted slips.
+     - 23 directed cases on a scripted word source (walk ends at codes 1 and 62, plateau and
+       ties, a fresh word in the det_start cycle, start while busy, reset and stall in a search,
+       peaks at 8 and 9 LSB, latency with jitter). All four slips are now caught.
+     - Row logic_bench.
+   * - T9
+     - moderate
+     - The model kept its own copies of design values, and its fault was caught only through
+       them.
+     - The model bench reads the filter's netlist and measures every block in place; a change
+       of wire loads and biquad A's Gm1 moves the model with the transistors. The fault is now
+       biquad-level wiring (code bits 4 and 5 swapped on the second integrators).
+     - Rows model_f0, model_search; fault integrator_bits_swapped (row model_search).
+   * - T10
+     - moderate
+     - The flow's setup figure was a 10 ns bound on rst_n; the hold path was misnamed.
+     - False path on rst_n; the flow prints each figure's start and end point.
+     - Rows flow_setup, flow_hold.
+   * - T11
+     - moderate
+     - ``make main`` failed on a clean clone.
+     - It depends on the extraction now.
+     - A clean clone.
+   * - T12
+     - moderate
+     - The datasheet left out the crossed corners and missed stretch rows, and misdescribed the
+       layout.
+     - A known-limitations section, the integrator's three corners and capacitance-only
+       extraction stated, the crossed table, and the bank's column order from the layout note.
+     - The datasheet, regenerated from a CI run.
+   * - T13
+     - moderate
+     - CI took 131 core-minutes on ced64c6, and the new corners would add over 80%.
+     - @T13@
+     - ``.ci/run`` time.
+   * - T14
+     - moderate
+     - The range, startup and main benches reached their operating point only through the
+       transient fallback.
+     - The fallback came from the range and start-up benches decoding one code source bit by
+       bit; both now drive one source per bit and converge at every locked corner. The start-up
+       bench keeps its ramps from 0 V, which is what it measures. A few codes at the 1.98 V,
+       -40 C crossings still fall back (``doc/notes/op-convergence.md``).
+     - Rows range_*, startup, main; signoff's notes in the CI log.
+   * - T15
+     - serious
+     - The drawn integrator's halves coupled unequally to the supplies: 38.8 dB of differential
+       supply rejection at tt.
+     - Top lines, trunks, bank columns and bit lines of the layout script mirrored or shielded
+       (``doc/notes/supply-rejection.md``); 57.6 dB at worst (ss_cold).
+     - Row psrr_diff.
