@@ -317,7 +317,9 @@ review.
    * - T13
      - moderate
      - CI took 131 core-minutes on ced64c6, and the new corners would add over 80%.
-     - @T13@
+     - Each new bench's CPU minutes are given in the README. At the crossings the stability
+       bench kicks only the codes either side of every carry and about each channel's code; the
+       sweep of every code is ``make crossed-stab``. The clean-clone CI time is in the README.
      - ``.ci/run`` time.
    * - T14
      - moderate
