@@ -4,7 +4,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-XBIAS vbna vbnb vbnc vcm vcas vdd 0 bias
+XBIAS vbna vbnb vbnc vcm vcas vdd 0 vdd 0 bias
 
 * every code pin from one select line, range L, 1 kOhm source impedance
 vsel sel 0 0
