@@ -61,6 +61,9 @@ vs3bn s3bn v3bn dc 0 ac 0
 
 .control
 set num_threads=1
+* Sparse rather than KLU for the loops' operating points: with KLU, range L at code 63 at ff_cold
+* failed gmin and source stepping and then ngspice's transient operating point.
+option sparse
 set pm = 1000
 set gainmin = 1000
 set wrong = 0
