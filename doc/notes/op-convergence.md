@@ -88,3 +88,21 @@ costs about two minutes of CPU there. The main bench was not rerun.
 
 Figures are from `signoff sim signoff/nonet.toml range` and `startup` at tt and ff_cold, and from
 a copy of the range deck with one source per bit at ff_cold, on 2026-12-20.
+
+## CMFB bench at ff_cold
+The clean-clone CI run of 9765a67 had no CMFB figure at ff_cold, and none for the crossed
+configuration at ff_cold_high_passives. In range L at code 63 every loop's operating point failed
+gmin and source stepping, and ngspice's transient operating point then stopped with a time step
+too small, with a singular matrix at a follower's body node. That follower's drain now sits
+behind the power-down switch, so it is no longer a supply node, and the redrawn integrator was in
+the same run. The CMFB bench on the power-down branch with the earlier layout, and on the
+crossed-corner branch alone, converged at ff_cold.
+
+The bench now solves its operating points with the sparse solver rather than KLU. All 16 loops
+converge at ff_cold without the transient fallback (76.76 degrees, 62.67 dB, no wrong sign), at
+ff_cold_high_passives too (77.21 degrees), and at ss_cold two operating points still end in the
+transient fallback with the figures unchanged (78.67 degrees against 78.74). The other open-view
+bench, loss, keeps KLU.
+
+Figures are from `signoff sim` runs of the CMFB bench at ff_cold, ss_cold and
+ff_cold_high_passives on 2026-12-21.
