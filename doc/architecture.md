@@ -112,8 +112,8 @@ each biquad's two node equations at the frequency of a tone:
     node 3: (Gi - y12) v2 + Y3 v3 = 0
 
 Gi is the integrator's y21, Y2 and Y3 are the integrator's output admittance at the bank's code
-(code 0 plus each bit's step) with the other cell's input admittance and the biquad's 30 fF wire
-loads, and a damping unit, with its input crossed onto its own output, adds y22 - y21 + y11 - y12.
+(code 0 plus each bit's step) with the other cell's input admittance and the biquad's wire
+loads (measured in place from the biquad's netlist), and a damping unit, with its input crossed onto its own output, adds y22 - y21 + y11 - y12.
 Biquad A's node 2 carries biquad B's input units, and biquad B's node 2 the buffer. The input
 coupling network and the buffer into the mixer model are two-ports of their own.
 

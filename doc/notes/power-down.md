@@ -5,7 +5,7 @@ levels, 1 runs the filter) stops it. With enable low:
 
 | Block | What happens |
 |---|---|
-| bias | the mirror gate line goes to vdd and the core's gate line to vss, the start-up inverter loses its supply and its output is held low, the three tail lines and the pair replica go to vss, so vcm, vcasc and every tail are off |
+| bias | the mirror gate lines (the core's and the limited one) go to vdd and the core's gate line to vss, the start-up inverter loses its supply and its output is held low, the current limit's two supply-referenced branches take their gates from the enable decode, and the three tail lines and the pair replica go to vss, so vcm, vcasc and every tail are off |
 | biquads | both CMFB lines go to vdd, which turns every load off, and all four resonator nodes of each biquad are clamped to vdd by small PMOS switches |
 | buffer | a PMOS switch in each follower's drain opens |
 
@@ -23,20 +23,22 @@ to keep its drop near 50 mV at the follower's current.
 
 ## Figures
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| supply current, enable low (uA) | 0.039 | 0.032 | 1.19 | 10 |
-| current into outp or outn, 0 to 1.3 V (uA) | | 0.017 | 0.017 | 1 |
-| wake-up to within 0.5 dB (us) | | 1.75 | | 20 |
-| supply current after the toggle over its settled value | | 0.9999 | | 0.95 to 1.05 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| supply current, enable low (uA) | 0.042 | 0.033 | 0.098 | 0.043 | 1.30 | 10 |
+| current into outp or outn, 0 to 1.3 V (uA) | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 | 1 |
+| wake-up to within 0.5 dB (us) | 1.0 | 1.75 | 1.0 | 0.75 | 0.75 | 20 |
 
-The leakage figure is mostly the pins' own capacitance charged by the 13 mV/us ramps of the bench
-(about 26 nA expected for 2 pF). The planted fault, the p-side follower's drain wired to vdd past
-its switch, draws 141 mA into outp at tt when the pin is driven low.
+The supply current 4 us after enable rises is within 0.01% of its value with enable high
+throughout at every corner, so the start-up row holds after a toggle as well as after a supply
+ramp. The leakage figure is mostly the pins' own capacitance charged by the 13 mV/us ramps of the
+bench. The planted fault, the p-side follower's drain wired to vdd past its switch, draws 141 mA
+into outp at tt when the pin is driven low (`signoff sim` on a patched copy), and the CI run
+catches it at every corner.
 
-Figures are from `signoff sim signoff/nonet.toml standby` and `wake` runs on 2026-12-20 on the
-power-down's own commits, before the merge with the crossed-corner bias; the CI run named in the
-datasheet has them at every corner.
+Figures are from the clean-clone CI run of 0955c3c (2026-12-21), except the fault's current. The
+5 uA of the first switch is from a `signoff sim` run of the standby bench at ff_hot on the
+power-down's first commit.
 
 ## The wake-up bench
 ngspice's step control does not follow a tone whose source has no breakpoints, and a transient of
