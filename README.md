@@ -243,7 +243,10 @@ operation and through power-down entry and wake-up are not yet judged. Only the 
 drawn; the biquads' input and damping units, the bias block and the buffer are schematics with
 estimated wire loads, and the buffer's p-well junction is an ideal capacitor. CI takes 220 core-minutes, over its budget of 160: the
 headroom and wake benches, the supply-rejection bench and the crossed configuration added about
-80 to the 131 of ced64c6, and nothing was taken out.
+80 to the 131 of ced64c6, and nothing was taken out. In that run the stability bench took 21
+minutes at ff_cold (about 8 in earlier CI runs), over the 10-minute guide for one run and close to
+signoff's 30-minute limit; its operating points all converged directly, so the time is in the
+transients, and it has not been traced.
 
 The search bench and the long records run on parameter files that `make model-params` made on
 6ad0d0a, before the power-down and the crossed-corner bias; `doc/records/` still comes from the
