@@ -55,6 +55,11 @@ vdd while the nodes sat at vdd, and on wake-up they fall back below it and recha
 weak pull-ups (bit 5 of biquad A's first integrator was at 1.41 V of 1.8 V 6 us after enable at tt).
 Their capacitance hardly moves the filter, but the device-stress row must judge those excursions.
 
+The standby bench's first ramped leakage test read 5 mA into the outputs. The enable source
+carries a flat waveform for the transients of the other benches, so `alter venable dc = 0` set
+only the operating point, and the transient ran with the filter on. The bench now sets the
+waveform low as well.
+
 ## Not done yet
 The device-stress row (no terminal pair above the supply in use, no junction forward biased past
 0.3 V, through power-down entry and wake-up) is not built. The clamps move every node from about
