@@ -179,6 +179,11 @@ at the bottom supply, and each transistor corner with the opposite passives.
 | Power-down | enable low; a companion filter may then drive the mixer input from 0 to 1.3 V |
 | Search time | about 19,000 clock cycles (0.95 ms): a scan of 64 codes and two short walks, each code held 12 us and measured over 1 us |
 
+The filter does not follow temperature at a held code, so a code is valid only near the
+temperature at which the search ran; run the search again after the die temperature has moved, as
+well as at each channel change. The table of peak codes under Results in the Nonet-Tracker README
+shows how far the code moves between cold and hot.
+
 The search waits 12 us after each code change because a bank bit that turns on conducts only once
 its weak pull-down has discharged the switch nodes, which takes up to about 5 us at ss_cold for
 bit 5 (the model bench measures it at every corner).
