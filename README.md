@@ -80,8 +80,7 @@ The search must run while the LNA is muted and a tone at the wanted frequency is
 both. It runs on the tuner's 20 MHz clock. The filter does not follow temperature at a held code,
 so a code is valid only near the temperature at which the search ran; run the search again after
 the die temperature has moved, as well as at each channel change. The peak-code table under
-Results (CI run of 0955c3c) shows how far the code moves: the 100 MHz channel peaks at code 10 at
-ss_cold and 7 at ss_hot, and at code 20 at ff_cold and 16 at ff_hot.
+Results shows how far the code moves between cold and hot.
 
 | Signal | Direction | Domain | Description |
 |---|---|---|---|
