@@ -206,9 +206,10 @@ Run the project's tests and the whole sign-off, as CI does:
 `flow/flow.tcl`, prints `signoff/pending`, draws and extracts the integrator and runs `signoff run`
 on `signoff/nonet.toml` (the filter at the five locked corners, the model, the search logic and
 its flow), `signoff/integrator.toml` (the drawn cell, kind analog) and `signoff/crossed.toml` (the
-filter at the four crossed corners). On a clean clone of 0955c3c with an empty HOME it
-took 38 minutes on 8 cores and 220 core-minutes (user and system time), over the 30 minutes and
-160 core-minutes that a 2-core machine allows within its 120 minutes.
+filter at the four crossed corners). On clean clones with an empty HOME it took 38 minutes on 8
+cores and 220 core-minutes (user and system time) for 0955c3c, and 26 minutes and 143
+core-minutes for 1cf3cba, which differs from 0955c3c only in documents. The budget is 30 minutes
+and 160 core-minutes, what a 2-core machine allows within its 120 minutes.
 
 The benches added with the crossed corners and the power-down, in CPU minutes per run at their
 slowest corner on one core of the 8-core machine: headroom 3.2 (ss_cold), wake 4.1 (ss_cold),
@@ -244,12 +245,14 @@ the two hot crossings with low passives, where biquad B's node common modes ring
 were merged. The device-stress row is not built, so the bank's terminal excursions in normal
 operation and through power-down entry and wake-up are not yet judged. Only the integrator is
 drawn; the biquads' input and damping units, the bias block and the buffer are schematics with
-estimated wire loads, and the buffer's p-well junction is an ideal capacitor. CI takes 220 core-minutes, over its budget of 160: the
-headroom and wake benches, the supply-rejection bench and the crossed configuration added about
-80 to the 131 of ced64c6, and nothing was taken out. In that run the stability bench took 21
-minutes at ff_cold (about 8 in earlier CI runs), over the 10-minute guide for one run and close to
-signoff's 30-minute limit; its operating points all converged directly, so the time is in the
-transients, and it has not been traced.
+estimated wire loads, and the buffer's p-well junction is an ideal capacitor. CI took 220
+core-minutes on 0955c3c, over its budget of 160, and 143 on 1cf3cba with the same circuits and
+benches: the headroom and wake benches, the supply-rejection bench and the crossed configuration
+added about 80 to the 131 of ced64c6, nothing was taken out, and the margin left is small. The
+stability bench at ff_cold took 21 minutes in the run of 0955c3c and about 12 in the run of
+1cf3cba (from its run folder's file times; about 8 in earlier CI runs), over the 10-minute guide
+for one run; its operating points all converged directly, so the time is in the transients, and
+it has not been traced.
 
 The search bench and the long records run on parameter files that `make model-params` made on
 6ad0d0a, before the power-down and the crossed-corner bias; `doc/records/` still comes from the
